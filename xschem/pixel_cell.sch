@@ -109,15 +109,3 @@ T {L = 0.5u, not the minimum: at 0.13u the halo raises
 the threshold by about 0.18 V. Both switches keep
 0.2 V of overdrive at the highest cell (slow_cold, sf).
 MR at about 13 kohm puts its pole near 120 MHz.} 480 -380 0 0 0.2 0.2 {}
-T {wire loads} 60 -220 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 100 -150 0 0 {name=CPO model=cparasitic C=2f spiceprefix=X}
-N 100 -180 100 -200 {lab=vo}
-C {lab_pin.sym} 100 -200 1 0 {name=l29 sig_type=std_logic lab=vo}
-N 100 -120 100 -100 {lab=vss}
-C {lab_pin.sym} 100 -100 3 0 {name=l30 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 -150 0 0 {name=CPI model=cparasitic C=1f spiceprefix=X}
-N 200 -180 200 -200 {lab=vin}
-C {lab_pin.sym} 200 -200 1 0 {name=l31 sig_type=std_logic lab=vin}
-N 200 -120 200 -100 {lab=vss}
-C {lab_pin.sym} 200 -100 3 0 {name=l32 sig_type=std_logic lab=vss}
-T {wiring inside the cell, estimates} 240 -170 0 0 0.2 0.2 {}
