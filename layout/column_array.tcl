@@ -154,12 +154,17 @@ for {set row 0} {$row < $cells + 2} {incr row} {
     select clear
 }
 
-# rails on metal2 along the array; vbsf and vbamp stop inside the dummies
+# rails on metal2 along the array; vbsf and vbamp stop inside the dummies, and vdd
+# narrows past the supply landings of the dummies
 set bottom [expr {-$end + 0.1}]
 set ceiling [expr {$top + $end - 0.1}]
-foreach {x1 x2} {0.4 2.0 3.8 4.3 4.7 6.3 8.9 9.4} {
+foreach {x1 x2} {0.4 2.0 3.8 4.3 8.9 9.4} {
     rect metal2 $x1 $bottom $x2 $ceiling
 }
+rect metal2 5.35 $bottom 6.3 $ceiling
+rect metal2 4.7 $bottom 5.35 -0.1
+rect metal2 4.7 [expr {$pitch + 0.1}] 5.35 [expr {$top - $pitch - 0.1}]
+rect metal2 4.7 [expr {$top + 0.1}] 5.35 $ceiling
 set first 2.65
 set last [expr {$top - $pitch + 1.5}]
 foreach {x1 x2} {2.4 3.4 6.7 7.7} {
@@ -200,15 +205,18 @@ foreach {x1 x2} {2.4 3.4 6.7 7.7} {
     drop [expr {$x1 + 0.2}] [expr {$last - 1.2}] [expr {$x2 - 0.2}] [expr {$last - 0.3}]
 }
 
-# dummies: reset to vdd, select, vbsf and vbamp to vss
+# dummies: supply landings to vss and the load device on, so every node sits at 0 V with
+# no current; reset to vdd, select and vbsf to vss
 foreach row [list 0 [expr {$cells + 1}]] {
     set y [expr {$row * $pitch}]
-    cut via2 5.3 [expr {$y + 5.5}]
+    cut via2 5.6 [expr {$y + 5.5}]
     cut via2 1.0 [expr {$y + 4.7}]
     rect metal2 1.9 [expr {$y + 2.0}] 2.6 [expr {$y + 2.35}]
-    cut via2 6.96 [expr {$y + 2.07}]
-    rect metal3 1.0 [expr {$y + 1.95}] 7.26 [expr {$y + 2.4}]
-    cut via2 1.1 [expr {$y + 2.07}]
+    rect metal2 6.3 [expr {$y + 2.0}] 6.9 [expr {$y + 2.35}]
+    rect metal2 4.71 [expr {$y + 1.2}] 5.06 [expr {$y + 7.09}]
+    rect metal3 1.0 [expr {$y + 2.9}] 5.06 [expr {$y + 3.3}]
+    cut via2 1.1 [expr {$y + 3.0}]
+    cut via2 4.78 [expr {$y + 3.0}]
 }
 
 # ports

@@ -3,6 +3,7 @@
 LAYOUT_BUILD := build/layout
 LAYOUT_GDS := $(LAYOUT_BUILD)/column_array.gds
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
 .PHONY: layout layout-gds layout-plot
 
@@ -22,7 +23,7 @@ layout: $(LAYOUT_GDS) netlists
 	signoff extract signoff/column_array.toml column_array
 
 layout-plot: $(LAYOUT_GDS)
-	$(PYTHON_EXE) scripts/layout_plot.py $(LAYOUT_GDS) column_array doc/plots/column_array.png
+	$(PYTHON_EXE) scripts/layout_plot.py $(LAYOUT_GDS) column_array doc/plots/column_array.png --width 1200
 
 # The array with vdd fed from one end and about 200 ohm of metal1 in its rail between
 # cells 0 and 1, against the array as drawn, both extracted with resistance. The check

@@ -8,7 +8,7 @@
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + col
 
-xdummy0 vdd vss vp vss vss vdd vss col pixel_cell
+xdummy0 vss vss vp vss vdd vdd vss col pixel_cell
 x0 vdd vss vp vbsf vbamp rst0 sel0 col pixel_cell
 x1 vdd vss vp vbsf vbamp rst1 sel1 col pixel_cell
 x2 vdd vss vp vbsf vbamp rst2 sel2 col pixel_cell
@@ -25,6 +25,6 @@ x12 vdd vss vp vbsf vbamp rst12 sel12 col pixel_cell
 x13 vdd vss vp vbsf vbamp rst13 sel13 col pixel_cell
 x14 vdd vss vp vbsf vbamp rst14 sel14 col pixel_cell
 x15 vdd vss vp vbsf vbamp rst15 sel15 col pixel_cell
-xdummy1 vdd vss vp vss vss vdd vss col pixel_cell
+xdummy1 vss vss vp vss vdd vdd vss col pixel_cell
 
 .ends column_array
