@@ -117,6 +117,59 @@ Sink not matched to its bias replica
    then drew 0.28 to 0.37 uA instead of 0.4 uA. The sink is now an exact copy of
    that branch.
 
+Array layout
+------------
+
+Figures in this section are from the extracted array (Magic, with resistance)
+unless a note says otherwise.
+
+Row labels moved off their metal
+   Magic moved the rst and sel labels of the top cell onto space, because the
+   metal3 rows under them belong to the pixel cell. Each label now sits on a
+   small piece of its own metal drawn in the top cell.
+
+Cells placed by their bounding box
+   getcell put each pixel cell by the corner of its bounding box, 0.25 um below
+   the grid, so the dummy ties and labels of the top cell only just touched the
+   rows. The cells are now placed by their origin.
+
+Ideal wire loads in the pixel cell
+   LVS refuses the kit's cparasitic, which the pixel cell carried as wiring
+   estimates (2 fF on vo, 1 fF on vin). They left the cell's schematic. The
+   drawn array takes its wiring from the extraction, and the benches that use a
+   lone pixel cell (pair_dc, sa_resolve) now run without those 3 fF.
+
+Far end fed through more than the rail
+   The first feeders reached the far end of vss through 10 to 18 ohm of metal4,
+   then of TopMetal2 with the port still on the rail, mostly in the via stacks
+   of the drops, against about 8 ohm for the whole rail. The resistance to each
+   cell then rose from cell 0 to cell 15 instead of peaking in the middle. vdd
+   and vss now come in on TopMetal2 with their ports on it, and the drops at
+   both ends carry more cuts, so both ends of each rail are fed alike.
+
+Bias bank in the array's bench
+   signoff's analog configuration fails every row whose bench holds a cell
+   without layout, and array_dc biases the array from the bias bank, which is
+   not drawn. The array's configuration gives ngspice the bias bank's netlist
+   through its [spice] include, so that the row is judged on the extracted
+   array.
+
+Dummies floating at slow_cold
+   With vdd on the dummies and their reset closed, vo and vin of each dummy hung
+   under a diode-connected PMOS with nothing else conducting. At slow_cold the
+   operating point then needed ngspice's transient fallback, on the schematic
+   array as well as the extracted one (about 30 s instead of 3 s, and 4 uV off
+   the direct solution). The supply landings of the dummies now go to vss and
+   their load device is on, so every node of theirs sits at 0 V and they still
+   draw no current.
+
+Poly has no resistance in the extraction
+   The kit's Magic extraction gives poly and diffusion no sheet resistance, so a
+   rail crossing made in poly shows only its contacts (30 ohm for two, where
+   10 um of 0.2 um poly is about 350 ohm at the 7 ohm per square that the kit
+   gives salicided poly in rsil). Rails and straps stay in metal, and the planted layout fault is a
+   missing strap, which the extraction does see.
+
 Logic and co-simulation
 -----------------------
 
