@@ -2,7 +2,6 @@
 # Run from build/layout: magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc column_array.tcl
 
 set pitch 9.6
-set width 14.4
 set cells 16
 set end 6.0
 
