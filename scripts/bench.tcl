@@ -24,9 +24,12 @@ proc bench::prepare {folder} {
     close $handle
 }
 
-# runs one deck in the folder and returns its log; an ngspice error fails
-proc bench::run {folder name title includes body} {
+# Runs one deck in the folder and returns its log; an ngspice error fails with
+# one line that names the log. Lines the deck echoes as "progress: TIME" are
+# passed to report as they come, which needs ngspice's output line-buffered.
+proc bench::run {folder name title includes body {report ""}} {
     set deck [file join $folder $name.sp]
+    set log_path [file join $folder $name.log]
     set handle [open $deck w]
     puts $handle "* $title"
     foreach include $includes {
@@ -34,15 +37,35 @@ proc bench::run {folder name title includes body} {
     }
     puts $handle $body
     close $handle
+
+    set command [list ngspice -b $name.sp]
+    if {[auto_execok stdbuf] ne ""} {
+        set command [list stdbuf -oL {*}$command]
+    }
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b $name.sp 2>@1} log]
+    set started [catch {open |[concat $command [list 2>@1]] r} pipe]
     cd $here
-    set handle [open [file join $folder $name.log] w]
+    if {$started} {
+        error "ngspice could not be started for $name.sp: $pipe"
+    }
+    set lines {}
+    while {[gets $pipe line] >= 0} {
+        lappend lines $line
+        if {$report ne "" && [regexp {^progress: (\S+)} $line -> time]} {
+            {*}$report $time
+        }
+    }
+    set failed [catch {close $pipe}]
+    set log [join $lines \n]
+    set handle [open $log_path w]
     puts $handle $log
     close $handle
-    if {$failed || [regexp -line {^(Error|ERROR)\M.*$} $log line]} {
-        error "ngspice failed on $deck: [expr {[info exists line] ? $line : [string range $log end-400 end]}]"
+    if {[regexp -line {^(Error|ERROR)\M.*$} $log line]} {
+        error "ngspice failed on $name.sp ([string trim $line]); the log is $log_path"
+    }
+    if {$failed} {
+        error "ngspice failed on $name.sp; the log is $log_path"
     }
     return $log
 }

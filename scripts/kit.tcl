@@ -16,8 +16,9 @@ proc kit::models {} {
     return $folder
 }
 
-# process: tt ss ff sf fs; passives: typ wcs bcs; an empty seed means no mismatch
-proc kit::header {process vdd temp seed {passives typ}} {
+# process: tt ss ff sf fs; passives: typ wcs bcs; an empty seed means no mismatch;
+# options go on the seed's line, as in the sign-off's own header
+proc kit::header {process vdd temp seed {passives typ} {options ""}} {
     if {$process ni {tt ss ff sf fs}} {
         error "unknown process '$process'"
     }
@@ -35,11 +36,41 @@ proc kit::header {process vdd temp seed {passives typ}} {
     lappend lines ".lib $models/cornerHBT.lib hbt_$passives$mismatch"
     lappend lines ".lib $models/cornerDIO.lib $diode"
     lappend lines ".include $models/sg13g2_bondpad.lib"
-    lappend lines ".option seed=[expr {$seed eq {} ? 1 : $seed}]"
+    lappend lines [string trimright ".option seed=[expr {$seed eq {} ? 1 : $seed}] $options"]
     lappend lines ".temp $temp"
     lappend lines ".param vdd=$vdd"
     lappend lines ".param vddd=$vdd"
     return "[join $lines \n]\n"
+}
+
+# The options of a configuration's [spice] table, so that our own runs simulate
+# as the sign-off does. Only the configuration's own file is read.
+proc kit::spice_options {path} {
+    if {![file readable $path]} {
+        error "no configuration at $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set table ""
+    set found {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {[regexp {^\[+\s*([^\]\s]+)\s*\]+} $line -> name]} {
+            set table $name
+            continue
+        }
+        if {$table ne "spice" || ![regexp {^options\s*=(.*)$} $line -> value]} continue
+        set value [string trim $value]
+        if {![regexp {^"([^"\\]*)"\s*(#.*)?$} $value -> text] && ![regexp {^'([^']*)'\s*(#.*)?$} $value -> text]} {
+            error "$path: unreadable \[spice\] options $value"
+        }
+        lappend found $text
+    }
+    if {[llength $found] != 1} {
+        error "$path has [llength $found] \[spice\] options lines, not one"
+    }
+    return [lindex $found 0]
 }
 
 # ngspice start-up file with the kit's compiled models, for a run folder

@@ -52,4 +52,43 @@ test header-mismatch-sections {a seed selects the mismatch sections} -setup {
     array set ::env $saved
 } -result {1 1 1 1}
 
+test header-options {options share the seed's line, as in the sign-off header} -setup {
+    set saved [array get ::env PDK_ROOT]
+    set ::env(PDK_ROOT) /opt/pdk
+} -body {
+    regexp -line -inline {^\.option.*$} [kit::header tt 1.2 27 7 typ "method=gear reltol=1e-4"]
+} -cleanup {
+    array set ::env $saved
+} -result {{.option seed=7 method=gear reltol=1e-4}}
+
+proc options_of {text} {
+    set path [file join [temporaryDirectory] options.toml]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    set status [catch {kit::spice_options $path} result]
+    file delete $path
+    list $status $result
+}
+
+test spice-options-known {the options of the [spice] table and of no other} -body {
+    options_of "include = \"x.toml\"\n\[library\]\noptions = \"wrong\"\n\n\[spice\]\noptions = \"method=gear reltol=1e-4\"  # sign-off\n\n\[\[bench\]\]\nname = \"a\"\n"
+} -result {0 {method=gear reltol=1e-4}}
+
+test spice-options-literal {a literal string is read too} -body {
+    options_of "\[spice\]\noptions = 'reltol=1e-3'\n"
+} -result {0 reltol=1e-3}
+
+test spice-options-missing {a configuration without them fails} -body {
+    options_of "\[library\]\ncells = \[\"a\"\]\n\[\[bench\]\]\noptions = \"x\"\n"
+} -match glob -result {1 {*has 0 \[spice\] options lines, not one}}
+
+test spice-options-garbled {an unterminated string fails} -body {
+    options_of "\[spice\]\noptions = \"method=gear\n"
+} -match glob -result {1 {*unreadable \[spice\] options*}}
+
+test spice-options-no-file {a missing configuration fails} -body {
+    kit::spice_options [file join [temporaryDirectory] nothing.toml]
+} -returnCodes error -match glob -result {no configuration at *}
+
 cleanupTests
