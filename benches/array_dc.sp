@@ -24,10 +24,12 @@ xarray vdd 0 vp vbsf vbamp
 
 .control
 set num_threads=1
-save v(xarray.x0.vo) v(xarray.x1.vo) v(xarray.x2.vo) v(xarray.x3.vo) v(xarray.x4.vo) v(xarray.x5.vo) v(xarray.x6.vo) v(xarray.x7.vo) v(xarray.x8.vo) v(xarray.x9.vo) v(xarray.x10.vo) v(xarray.x11.vo) v(xarray.x12.vo) v(xarray.x13.vo) v(xarray.x14.vo) v(xarray.x15.vo)
+save v(vdd) v(xarray.x0.vo) v(xarray.x1.vo) v(xarray.x2.vo) v(xarray.x3.vo) v(xarray.x4.vo) v(xarray.x5.vo) v(xarray.x6.vo) v(xarray.x7.vo) v(xarray.x8.vo) v(xarray.x9.vo) v(xarray.x10.vo) v(xarray.x11.vo) v(xarray.x12.vo) v(xarray.x13.vo) v(xarray.x14.vo) v(xarray.x15.vo)
 op
 
-* levels
+* supply and levels
+let supply_mv = v(vdd)*1000
+print supply_mv
 let level0_mv = v(xarray.x0.vo)*1000
 let level1_mv = v(xarray.x1.vo)*1000
 let level2_mv = v(xarray.x2.vo)*1000

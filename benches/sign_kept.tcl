@@ -10,37 +10,51 @@ set folder $env(SIGNOFF_DIR)
 set body [bench::body array_dc.sp]
 bench::prepare $folder
 
-proc levels {name header} {
+# pair differences of one run, after every level is checked against its window
+proc differences {name header} {
     global folder body env
-    signs::read_levels [bench::run $folder $name "sign_kept, $name" [list $header $env(SIGNOFF_NETLIST)] $body] 16
+    set log [bench::run $folder $name "sign_kept, $name" [list $header $env(SIGNOFF_NETLIST)] $body]
+    set levels [signs::read_levels $log 16]
+    signs::check_window $levels [signs::read_supply $log]
+    signs::pair_differences $levels
 }
 
-set typical_header [file join $folder typical_header.spice]
-set handle [open $typical_header w]
-puts $handle [kit::typical_of [conversion::read_file $env(SIGNOFF_HEADER)]]
-close $handle
+proc figures {} {
+    global folder env
+    set typical_header [file join $folder typical_header.spice]
+    set handle [open $typical_header w]
+    puts $handle [kit::typical_of [conversion::read_file $env(SIGNOFF_HEADER)]]
+    close $handle
 
-set corner [signs::pair_differences [levels corner $env(SIGNOFF_HEADER)]]
-set typical [signs::pair_differences [levels typical $typical_header]]
+    set corner [differences corner $env(SIGNOFF_HEADER)]
+    set typical [differences typical $typical_header]
+    set figures [dict create]
 
-# at typical the two headers must draw the same devices
-if {$env(SIGNOFF_CORNER) eq "typ"} {
-    set largest 0.0
-    foreach a $corner b $typical {
-        set largest [expr {max($largest, abs($a - $b))}]
+    # at typical the two headers must draw the same devices
+    if {$env(SIGNOFF_CORNER) eq "typ"} {
+        set largest 0.0
+        foreach a $corner b $typical {
+            set largest [expr {max($largest, abs($a - $b))}]
+        }
+        dict set figures header_difference_uv [format %.6g [expr {$largest * 1e3}]]
+        if {$largest != 0} {
+            error "the sign-off header and the typical header give different levels at typical"
+        }
     }
-    puts "header_difference_uv = [format %.6g [expr {$largest * 1e3}]]"
-    if {$largest != 0} {
-        puts stderr "the sign-off header and the typical header give different levels at typical"
-        exit 1
-    }
+
+    lassign [signs::compare $typical $corner 12.0] checked flipped smallest
+    signs::check_enough $checked
+    dict set figures pairs_checked $checked
+    dict set figures largest_typical_mv [format %.4f [signs::largest_offset $typical]]
+    dict set figures smallest_kept_mv [format %.4f $smallest]
+    dict set figures flipped_pairs $flipped
+    return $figures
 }
 
-lassign [signs::compare $typical $corner 12.0] checked flipped smallest
-set largest_typical [signs::largest_offset $typical]
-puts "pairs_checked = $checked"
-puts "largest_typical_mv = [format %.4f $largest_typical]"
-if {$checked > 0} {
-    puts "smallest_kept_mv = [format %.4f $smallest]"
+if {[catch figures result]} {
+    puts stderr "sign_kept: $result"
+    exit 1
 }
-puts "flipped_pairs = $flipped"
+dict for {name value} $result {
+    puts "$name = $value"
+}
