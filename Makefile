@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test test-tcl signoff check column plots
+.PHONY: all netlists test test-tcl signoff check column plots plot-tools
 all: netlists logic
 
 # the tests, then the whole sign-off on every configuration
@@ -29,24 +29,38 @@ signoff: all
 		signoff run $$config || exit 1; \
 	done
 
-# one pair converted at transistor level, the other cells loading the column
+# One pair converted at transistor level, the other cells loading the column.
+# make puts command-line variables into every recipe's environment, and iverilog
+# takes TEMP for its temporary folder, so these stay out of it. The column's
+# script gets them through variables of its own, never through a shell.
 CORNER ?= mos_tt
 VDD ?= 1.2
-TEMP ?= 27
+ifneq ($(origin TEMP),command line)
+TEMP := 27
+endif
 PAIR ?= 3
 SEED ?= 1
+unexport CORNER VDD TEMP PAIR SEED
+column: export COLUMN_CORNER := $(value CORNER)
+column: export COLUMN_VDD := $(value VDD)
+column: export COLUMN_TEMP := $(value TEMP)
+column: export COLUMN_PAIR := $(value PAIR)
+column: export COLUMN_SEED := $(value SEED)
 column:
-	@tclsh scripts/run_column.tcl --check '$(CORNER)' '$(VDD)' '$(TEMP)' '$(PAIR)' '$(SEED)'
+	@tclsh scripts/run_column.tcl --check
 	@$(MAKE) --no-print-directory all
-	@tclsh scripts/run_column.tcl '$(CORNER)' '$(VDD)' '$(TEMP)' '$(PAIR)' '$(SEED)'
+	@tclsh scripts/run_column.tcl
 
 # datasheet plots from fresh runs at typical, outside CI
-plots: all
+plots: plot-tools all
 	signoff sim signoff/potresidue.toml ramp --corner typ
 	signoff sim signoff/potresidue.toml amp_loop --corner typ
 	signoff sim signoff/potresidue.toml pair_dc --corner typ
 	signoff sim signoff/potresidue.toml column --corner typ
 	tclsh scripts/plots.tcl
+
+plot-tools:
+	@command -v gnuplot > /dev/null || { echo "make plots: gnuplot is missing; on Debian it comes with the package gnuplot-nox (apt-get install gnuplot-nox)"; exit 1; }
 
 netlists: $(NETLISTS)
 

@@ -5,6 +5,11 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts conversion.tcl]
 source [file join $root scripts loop.tcl]
 
+if {[auto_execok gnuplot] eq ""} {
+    puts stderr "plots: gnuplot is missing; on Debian it comes with the package gnuplot-nox (apt-get install gnuplot-nox)"
+    exit 1
+}
+
 set runs [file join $root build signoff]
 set output [file join $root doc plots]
 set work [file join $root build plots]

@@ -1,85 +1,178 @@
-# make column: one pair converted at transistor level at the corner given
-#   tclsh scripts/run_column.tcl [--check] CORNER VDD TEMP PAIR SEED
+# make column: one pair converted at transistor level at the corner given.
+# make passes its arguments in COLUMN_CORNER, COLUMN_VDD, COLUMN_TEMP,
+# COLUMN_PAIR and COLUMN_SEED, so that no shell ever reads them.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts kit.tcl]
 
-proc refuse {message} {
+namespace eval run_column {
+    variable root $::root
+    variable names {CORNER VDD TEMP PAIR SEED}
+    variable processes {mos_tt tt mos_ss ss mos_ff ff mos_sf sf mos_fs fs}
+}
+
+# the arguments from the environment, each checked; errors are plain messages
+proc run_column::arguments {} {
+    variable names
+    variable processes
+    global env
+    set arguments [dict create]
+    foreach name $names {
+        set key COLUMN_$name
+        if {![info exists env($key)] || $env($key) eq ""} {
+            error "$name is not given"
+        }
+        set value $env($key)
+        if {![regexp {^[A-Za-z0-9_.+-]+$} $value]} {
+            error "$name holds characters that a shell would read ([string range $value 0 40]); it was not run"
+        }
+        dict set arguments [string tolower $name] $value
+    }
+    dict with arguments {
+        if {![dict exists $processes $corner]} {
+            error "unknown corner '$corner'; the kit's sg13_lv corners are [join [dict keys $processes] {, }]"
+        }
+        if {![string is double -strict $vdd] || $vdd < 1.08 || $vdd > 1.32} {
+            error "VDD=$vdd is not a supply of the column (1.08 to 1.32 V)"
+        }
+        if {![string is double -strict $temp] || $temp < -40 || $temp > 105} {
+            error "TEMP=$temp is not a temperature of the column (-40 to 105 C)"
+        }
+        if {![string is integer -strict $pair] || $pair < 0 || $pair > 7} {
+            error "PAIR=$pair is not a pair of the column (0 to 7)"
+        }
+        if {![string is integer -strict $seed] || $seed < 1} {
+            error "SEED=$seed is not a mismatch seed (a positive integer)"
+        }
+    }
+    return $arguments
+}
+
+# the kit, ngspice and the sign-off's simulator options
+proc run_column::tools {} {
+    variable root
+    global env
+    if {[info exists env(PDK)] && $env(PDK) ne "ihp-sg13g2"} {
+        error "PDK=$env(PDK): the column is designed on ihp-sg13g2 only"
+    }
+    kit::models
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        set path [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi $model.osdi]
+        if {![file readable $path]} {
+            error "no $model.osdi under $env(PDK_ROOT)/ihp-sg13g2"
+        }
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on the PATH"
+    }
+    kit::spice_options [file join $root signoff potresidue.toml]
+}
+
+# A folder of its own for every run, so that two runs with the same arguments
+# keep both results. mkdir without -p fails on an existing folder, which makes
+# the choice safe against a run started at the same time.
+proc run_column::new_folder {base} {
+    file mkdir $base
+    for {set number 1} {$number < 10000} {incr number} {
+        set folder [file join $base run$number]
+        if {![catch {exec mkdir $folder}]} {
+            return $folder
+        }
+    }
+    error "no free run folder under $base"
+}
+
+proc run_column::refuse {message} {
     puts stderr "make column: $message"
     exit 2
 }
 
-set check_only [expr {[lindex $argv 0] eq "--check"}]
-if {$check_only} {
-    set argv [lrange $argv 1 end]
-}
-if {[llength $argv] != 5} {
-    refuse "usage: make column CORNER=mos_tt VDD=1.2 TEMP=27 PAIR=3 SEED=1"
-}
-lassign $argv corner vdd temp pair seed
-
-set processes {mos_tt tt mos_ss ss mos_ff ff mos_sf sf mos_fs fs}
-if {![dict exists $processes $corner]} {
-    refuse "unknown corner '$corner'; the kit's sg13_lv corners are [join [dict keys $processes] {, }]"
-}
-set process [dict get $processes $corner]
-if {![string is double -strict $vdd] || $vdd < 1.08 || $vdd > 1.32} {
-    refuse "VDD=$vdd is not a supply of the column (1.08 to 1.32 V)"
-}
-if {![string is double -strict $temp] || $temp < -40 || $temp > 105} {
-    refuse "TEMP=$temp is not a temperature of the column (-40 to 105 C)"
-}
-if {![string is integer -strict $pair] || $pair < 0 || $pair > 7} {
-    refuse "PAIR=$pair is not a pair of the column (0 to 7)"
-}
-if {![string is integer -strict $seed] || $seed < 1} {
-    refuse "SEED=$seed is not a mismatch seed (a positive integer)"
-}
-
-if {$check_only} {
-    exit 0
-}
-
-# passives follow the process as in the sign-off corners
-set passives [dict get {tt typ ss wcs ff bcs sf typ fs typ} $process]
-
-set folder [file join $root build column "${corner}_${vdd}V_${temp}C_pair${pair}_seed$seed"]
-file delete -force $folder
-file mkdir $folder
-
-set handle [open [file join $folder header.spice] w]
-puts -nonewline $handle [kit::header $process $vdd $temp $seed $passives]
-close $handle
-
-set handle [open [file join $folder cells.spice] w]
-foreach cell {pixel_cell bias_bank ramp_gen sense_amp} {
-    set path [file join $root build netlist $cell.spice]
-    if {![file readable $path]} {
-        refuse "no netlist of $cell; run make netlists"
+# The column bench in its own process, its progress passed on as it comes.
+# Returns its figures; a failure leaves with the bench's one-line message.
+proc run_column::convert {folder} {
+    variable root
+    set pipe [open |[list [info nameofexecutable] [file join $root benches column.tcl] 2>@1] r]
+    set figures [dict create]
+    set other {}
+    while {[gets $pipe line] >= 0} {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        } elseif {[regexp {^column: \d} $line]} {
+            puts "make $line"
+            flush stdout
+        } else {
+            lappend other $line
+        }
     }
-    set netlist [open $path]
-    puts $handle [read $netlist]
-    close $netlist
-}
-close $handle
-
-set env(SIGNOFF_DIR) $folder
-set env(SIGNOFF_HEADER) [file join $folder header.spice]
-set env(SIGNOFF_NETLIST) [file join $folder cells.spice]
-set env(COLUMN_PAIR) $pair
-puts "Converting pair $pair (cells [expr {2 * $pair}] and [expr {2 * $pair + 1}]) at $corner, $vdd V, $temp C, mismatch seed $seed"
-if {[catch {exec tclsh [file join $root benches column.tcl] 2>@1} output]} {
-    puts stderr $output
-    puts stderr "make column: the conversion failed; the run is in $folder"
-    exit 1
-}
-set figures [dict create]
-foreach {line name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
-    dict set figures $name $value
+    if {[catch {close $pipe}]} {
+        set message [lindex [lmap line $other {expr {[string trim $line] eq "" ? [continue] : $line}}] end]
+        regsub {^column: } $message {} message
+        puts stderr "make column: [expr {$message eq {} ? "the conversion failed; the run is in $folder" : $message}]"
+        exit 1
+    }
+    return $figures
 }
 
-puts [format "N_A = %d counts, N_B = %d counts" [dict get $figures count_a] [dict get $figures count_b]]
-puts [format "V_B - V_A = %.3f mV at the operating point, %.3f counts at a step of %.4f mV" \
-    [dict get $figures difference_mv] [dict get $figures ideal_residue] [dict get $figures step_mv]]
-puts [format "overflow %d, masked %d, key bit %d" [dict get $figures overflow] [dict get $figures masked] [dict get $figures key_bit]]
-puts [format "residue = %d counts" [dict get $figures residue]]
+proc run_column::main {argv} {
+    variable root
+    global env
+    if {[llength $argv] > 1 || ([llength $argv] == 1 && [lindex $argv 0] ne "--check")} {
+        refuse "usage: make column CORNER=mos_tt VDD=1.2 TEMP=27 PAIR=3 SEED=1"
+    }
+    if {[catch {arguments} arguments] || [catch {tools} options]} {
+        refuse [expr {[info exists options] ? $options : $arguments}]
+    }
+    if {$argv eq "--check"} {
+        return
+    }
+    dict with arguments {}
+    set process [dict get $run_column::processes $corner]
+
+    # passives follow the process as in the sign-off corners
+    set passives [dict get {tt typ ss wcs ff bcs sf typ fs typ} $process]
+
+    set cells {pixel_cell bias_bank ramp_gen sense_amp}
+    foreach cell $cells {
+        if {![file readable [file join $root build netlist $cell.spice]]} {
+            refuse "no netlist of $cell; run make netlists"
+        }
+    }
+    set folder [new_folder [file join $root build column "${corner}_${vdd}V_${temp}C_pair${pair}_seed$seed"]]
+
+    set handle [open [file join $folder header.spice] w]
+    puts -nonewline $handle [kit::header $process $vdd $temp $seed $passives $options]
+    close $handle
+
+    set handle [open [file join $folder cells.spice] w]
+    foreach cell $cells {
+        set netlist [open [file join $root build netlist $cell.spice]]
+        puts $handle [read $netlist]
+        close $netlist
+    }
+    close $handle
+
+    set env(SIGNOFF_DIR) $folder
+    set env(SIGNOFF_HEADER) [file join $folder header.spice]
+    set env(SIGNOFF_NETLIST) [file join $folder cells.spice]
+    set env(COLUMN_PAIR) $pair
+    puts "Converting pair $pair (cells [expr {2 * $pair}] and [expr {2 * $pair + 1}]) at $corner, $vdd V, $temp C, mismatch seed $seed"
+    puts "Run folder $folder"
+    flush stdout
+    set figures [convert $folder]
+
+    foreach name {count_a count_b difference_mv ideal_residue step_mv overflow masked key_bit residue} {
+        if {![dict exists $figures $name]} {
+            puts stderr "make column: the bench printed no $name; the run is in $folder"
+            exit 1
+        }
+    }
+    puts [format "N_A = %d counts, N_B = %d counts" [dict get $figures count_a] [dict get $figures count_b]]
+    puts [format "V_B - V_A = %.3f mV at the operating point, %.3f counts at a step of %.4f mV" \
+        [dict get $figures difference_mv] [dict get $figures ideal_residue] [dict get $figures step_mv]]
+    puts [format "overflow %d, masked %d, key bit %d" [dict get $figures overflow] [dict get $figures masked] [dict get $figures key_bit]]
+    puts [format "residue = %d counts" [dict get $figures residue]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    run_column::main $argv
+}
