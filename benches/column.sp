@@ -7,7 +7,7 @@
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
-xiref vdd iref iref_source
+xiref vdd iref iref_source iref={1u*iref_scale}
 xpr vp 0 photoreceptor
 xclock clk 0 clock_source vhigh={vddd}
 
@@ -56,9 +56,28 @@ save clk dec pre_n done v(vdd) i(vdd) v(xcolumn.ramp) v(xcolumn.col)
 + v(xcolumn.xarray.x0.vo) v(xcolumn.xarray.x1.vo) v(xcolumn.xarray.x2.vo) v(xcolumn.xarray.x3.vo) v(xcolumn.xarray.x4.vo) v(xcolumn.xarray.x5.vo) v(xcolumn.xarray.x6.vo) v(xcolumn.xarray.x7.vo) v(xcolumn.xarray.x8.vo) v(xcolumn.xarray.x9.vo) v(xcolumn.xarray.x10.vo) v(xcolumn.xarray.x11.vo) v(xcolumn.xarray.x12.vo) v(xcolumn.xarray.x13.vo) v(xcolumn.xarray.x14.vo) v(xcolumn.xarray.x15.vo)
 
 * One analysis only, since the Icarus image runs once in an ngspice session. The run
-* pauses when done rises and goes on for 5 ns, so the result pins are read settled.
+* pauses every half microsecond to report its progress, and when done rises it goes
+* on for 5 ns, so the result pins are read settled. A stop condition fires again at
+* every later time point, so each is deleted before the run resumes.
+let next_report = 500n
 stop when v(done) > 0.6
+stop when time > 500n
 tran 0.2n 12u
+let reached = time[length(time) - 1]
+let finished = v(done)[length(time) - 1]
+while finished < 0.6
+  if reached >= 12u
+    break
+  end
+  echo "progress: $&reached"
+  let next_report = next_report + 500n
+  delete all
+  stop when v(done) > 0.6
+  stop when time > $&next_report
+  resume
+  let reached = time[length(time) - 1]
+  let finished = v(done)[length(time) - 1]
+end
 let done_at = time[length(time) - 1]
 let end_at = done_at + 5n
 delete all

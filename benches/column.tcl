@@ -6,30 +6,46 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts signs.tcl]
 source [file join $root scripts bench.tcl]
 
-set folder $env(SIGNOFF_DIR)
-bench::prepare $folder
-set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
-
-# ngspice lowers the case of the image path, so the run folder links it under a plain name
-set image [file join $root build rtl conv_ctrl_cosim.vvp]
-if {![file exists $image]} {
-    error "no logic image at $image; run make logic"
-}
-file delete [file join $folder conv_ctrl_cosim.vvp]
-file link -symbolic [file join $folder conv_ctrl_cosim.vvp] $image
-
-if {[info exists env(COLUMN_PAIR)] && $env(COLUMN_PAIR) ne ""} {
-    set pair $env(COLUMN_PAIR)
-} else {
-    set levels [signs::read_levels [bench::run $folder choice "column, pair choice" $includes [bench::body array_dc.sp]] 16]
-    set pair [signs::largest_pair [signs::pair_differences $levels]]
+proc progress {time} {
+    puts [format "column: %.2f us simulated" [expr {$time * 1e6}]]
+    flush stdout
 }
 
-set bits [format ".param pair0=%d pair1=%d pair2=%d" [expr {$pair & 1}] [expr {($pair >> 1) & 1}] [expr {($pair >> 2) & 1}]]
-set log [bench::run $folder column "column, pair $pair" $includes "$bits\n[bench::body column.sp]"]
+proc figures {} {
+    global root env
+    set folder $env(SIGNOFF_DIR)
+    bench::prepare $folder
+    set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
 
-set figures [conversion::column_figures $folder $pair]
-dict set figures analog_uw [conversion::log_value $log analog_uw]
-dict for {name value} $figures {
+    # ngspice lowers the case of the image path, so the run folder links it under a plain name
+    set image [file join $root build rtl conv_ctrl_cosim.vvp]
+    if {![file exists $image]} {
+        error "no logic image at $image; run make logic"
+    }
+    file delete [file join $folder conv_ctrl_cosim.vvp]
+    file link -symbolic [file join $folder conv_ctrl_cosim.vvp] $image
+
+    if {[info exists env(COLUMN_PAIR)] && $env(COLUMN_PAIR) ne ""} {
+        set pair $env(COLUMN_PAIR)
+    } else {
+        set levels [signs::read_levels [bench::run $folder choice "column, pair choice" $includes [bench::body array_dc.sp]] 16]
+        set pair [signs::largest_pair [signs::pair_differences $levels]]
+    }
+
+    # IREF as a share of its nominal, which a sweep may set in the header
+    set scale [expr {[regexp -line {^\.param\s+iref_scale\s*=} [conversion::read_file $env(SIGNOFF_HEADER)]] ? "" : ".param iref_scale=1\n"}]
+    set bits [format ".param pair0=%d pair1=%d pair2=%d" [expr {$pair & 1}] [expr {($pair >> 1) & 1}] [expr {($pair >> 2) & 1}]]
+    set log [bench::run $folder column "column, pair $pair" $includes "$scale$bits\n[bench::body column.sp]" progress]
+
+    set figures [conversion::column_figures $folder $pair]
+    dict set figures analog_uw [conversion::log_value $log analog_uw]
+    return $figures
+}
+
+if {[catch figures result]} {
+    puts stderr "column: $result"
+    exit 1
+}
+dict for {name value} $result {
     puts "$name = [expr {[string is integer -strict $value] ? $value : [format %.6g $value]}]"
 }
