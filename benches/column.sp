@@ -41,8 +41,10 @@ vthr7 thr7 0 0
 
 * reltol of 1e-3 in this bench gave the residue of 1e-4 within 0.004 count on the
 * first seed at typical, in half the CPU time. A longer maximum step with it did not
-* (one count lost), so the step stays at 0.2 ns.
-.option reltol=1e-3
+* (one count lost), so the step stays at 0.2 ns. chgtol of 1e-13 takes about a fifth
+* off the CPU. On seed 1 it kept the residue, and the count error within 0.002 count,
+* at typical and slow_cold; at typical both counts rose by one, as with 0.1 ns steps.
+.option reltol=1e-3 chgtol=1e-13
 
 .control
 set num_threads=1

@@ -181,3 +181,49 @@ Loop measurement tests
    A unity-gain search that also accepted a rising crossing passed the first
    tests. A band-pass loop that rises through 0 dB at 10 kHz and falls through
    it near 1 GHz now catches it.
+
+array_offset passed an array of dead cells
+   With the gate of the cell's PMOS tied to vdd, every cell of the schematic
+   array sat at ground, every pair difference was zero, and pair_offset_mv = 0
+   passed. The array bench now checks every level against the window that a
+   working cell can reach at the corner's own supply, from the ramp sink's
+   floor up to where the NMOS switches stop conducting, and prints no figure
+   otherwise. A planted netlist with that fault is kept among the test cases.
+
+sign_kept judged no pair at all
+   The same dead cell gave pairs_checked = 0 and flipped_pairs = 0 at
+   slow_cold, which passed. sign_kept now applies the same window, and fails a
+   sample that checks fewer than 3 pairs of 12 mV or more.
+
+make column simulated with its own options
+   make column wrote its kit header without the sign-off's simulator options,
+   so its residues were not the signed-off ones. The header now carries the
+   [spice] options read from the sign-off configuration.
+
+TEMP on make's command line reached iverilog
+   make exports command-line variables to every recipe, and iverilog took
+   TEMP=-40 for its temporary folder, so the specification's own make column
+   command failed on a clean build. The column's arguments are unexported and
+   reach the script through variables of their own, never through a shell.
+   The same rework checks every argument, the kit and ngspice before anything
+   is built, gives every run a folder of its own (a second run used to delete
+   the first one's folder), and reports a failed ngspice run in one line.
+
+Column bench over its CPU line
+   The column bench took 4.6 CPU-minutes at typ and 5.5 at slow_cold, and
+   more than 80 % of it is PSP evaluation, so only fewer time points help. A
+   0.5 ns maximum step saved a third but moved the two counts of seed 1 at
+   typ by -1 and +1, which changed the residue by 2, and chgtol of 1e-13 with
+   a 0.3 ns step moved both counts by one. chgtol of 1e-13 with the 0.2 ns
+   step kept the residue and the count error (within 0.002 count) at typ and
+   slow_cold and saved 21 % of the CPU, so the bench uses it. At typ it moved
+   both counts by one cycle, as a run with 0.1 ns steps also did, because the
+   last decision of that count sits within 0.02 mV of the comparator's own
+   offset. Such a shift is common to both counts and cancels in the residue.
+
+.noise plots are numbered across analyses
+   After the ac analysis in the ramp noise bench, the noise plots were named
+   noise2 and noise3, so a fixed setplot noise1 found nothing. The deck now
+   steps back from the integrated plot with setplot previous. A save list in
+   the control block also left .noise without its vectors, and .noise refuses
+   an input source without an ac value.
