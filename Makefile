@@ -32,7 +32,9 @@ signoff: all
 # One pair converted at transistor level, the other cells loading the column.
 # make puts command-line variables into every recipe's environment, and iverilog
 # takes TEMP for its temporary folder, so these stay out of it. The column's
-# script gets them through variables of its own, never through a shell.
+# script gets them through variables of its own, never through a shell. A TEMP
+# in the environment names a temporary folder as well, so only the command line
+# sets the temperature.
 CORNER ?= mos_tt
 VDD ?= 1.2
 ifneq ($(origin TEMP),command line)
