@@ -41,10 +41,8 @@ vthr7 thr7 0 0
 
 * reltol of 1e-3 in this bench gave the residue of 1e-4 within 0.004 count on the
 * first seed at typical, in half the CPU time. A longer maximum step with it did not
-* (one count lost), so the step stays at 0.2 ns. chgtol of 1e-13 takes about a fifth
-* off the CPU. On seed 1 it kept the residue, and the count error within 0.002 count,
-* at typical and slow_cold; at typical both counts rose by one, as with 0.1 ns steps.
-.option reltol=1e-3 chgtol=1e-13
+* (one count lost), so the step stays at 0.2 ns.
+.option reltol=1e-3
 
 .control
 set num_threads=1
@@ -60,18 +58,25 @@ save clk dec pre_n done v(vdd) i(vdd) v(xcolumn.ramp) v(xcolumn.col)
 * One analysis only, since the Icarus image runs once in an ngspice session. The run
 * pauses every half microsecond to report its progress, and when done rises it goes
 * on for 5 ns, so the result pins are read settled. A stop condition fires again at
-* every later time point, so each is deleted before the run resumes.
+* every later time point, so each is deleted before the run resumes. An aborted
+* transient does not move on when resumed, so a report that finds no progress ends
+* the loop, and the bench then fails for want of a whole conversion.
 let next_report = 500n
 stop when v(done) > 0.6
 stop when time > 500n
 tran 0.2n 12u
 let reached = time[length(time) - 1]
 let finished = v(done)[length(time) - 1]
+let before = 0
 while finished < 0.6
   if reached >= 12u
     break
   end
+  if reached <= before
+    break
+  end
   echo "progress: $&reached"
+  let before = reached
   let next_report = next_report + 500n
   delete all
   stop when v(done) > 0.6

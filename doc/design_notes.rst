@@ -209,17 +209,28 @@ TEMP on make's command line reached iverilog
    is built, gives every run a folder of its own (a second run used to delete
    the first one's folder), and reports a failed ngspice run in one line.
 
-Column bench over its CPU line
-   The column bench took 4.6 CPU-minutes at typ and 5.5 at slow_cold, and
+Column bench over its CPU line (open)
+   The column bench takes 4.6 CPU-minutes at typ and 5.5 at slow_cold, and
    more than 80 % of it is PSP evaluation, so only fewer time points help. A
    0.5 ns maximum step saved a third but moved the two counts of seed 1 at
-   typ by -1 and +1, which changed the residue by 2, and chgtol of 1e-13 with
-   a 0.3 ns step moved both counts by one. chgtol of 1e-13 with the 0.2 ns
-   step kept the residue and the count error (within 0.002 count) at typ and
-   slow_cold and saved 21 % of the CPU, so the bench uses it. At typ it moved
-   both counts by one cycle, as a run with 0.1 ns steps also did, because the
-   last decision of that count sits within 0.02 mV of the comparator's own
-   offset. Such a shift is common to both counts and cancels in the residue.
+   typ by -1 and +1, which changed the residue by 2. chgtol of 1e-13 saved
+   21 % with the same residue and count error (within 0.002 count) at typ and
+   slow_cold, but with IREF 1 % high the transient stopped at 0.84 us with
+   'timestep too small' at node iref, so it was taken out again. The bench
+   keeps its settings and stays over the line.
+
+Counts of the column bench move with the time step
+   At typ on seed 1 the last decision of the up count sits within 0.02 mV of
+   the comparator's own offset, so a run with 0.1 ns steps, or with a looser
+   chgtol, took one cycle longer in both counts than the bench's 0.2 ns. The
+   shift is common to both counts and cancels in the residue, but N_A and N_B
+   alone are not settled to one count.
+
+A stalled transient kept the progress loop going
+   When the transient aborted, resume did not move it on, and the loop that
+   reports progress every half microsecond ran without end. The loop now
+   stops when a report finds no progress, and bench::run fails on
+   'timestep too small' as on an error line.
 
 .noise plots are numbered across analyses
    After the ac analysis in the ramp noise bench, the noise plots were named

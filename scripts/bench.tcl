@@ -61,7 +61,7 @@ proc bench::run {folder name title includes body {report ""}} {
     set handle [open $log_path w]
     puts $handle $log
     close $handle
-    if {[regexp -line {^(Error|ERROR)\M.*$} $log line]} {
+    if {[regexp -line {^(Error|ERROR)\M.*$|^.*Timestep too small.*$} $log line]} {
         error "ngspice failed on $name.sp ([string trim $line]); the log is $log_path"
     }
     if {$failed} {
