@@ -28,14 +28,16 @@ proc figures {} {
     if {[info exists env(COLUMN_PAIR)] && $env(COLUMN_PAIR) ne ""} {
         set pair $env(COLUMN_PAIR)
     } else {
-        set levels [signs::read_levels [bench::run $folder choice "column, pair choice" $includes [bench::body array_dc.sp]] 16]
+        set deck [bench::for_netlist [bench::body array_dc.sp] $env(SIGNOFF_NETLIST)]
+        set levels [signs::read_levels [bench::run $folder choice "column, pair choice" $includes $deck] 16]
         set pair [signs::largest_pair [signs::pair_differences $levels]]
     }
 
     # IREF as a share of its nominal, which a sweep may set in the header
     set scale [expr {[regexp -line {^\.param\s+iref_scale\s*=} [conversion::read_file $env(SIGNOFF_HEADER)]] ? "" : ".param iref_scale=1\n"}]
     set bits [format ".param pair0=%d pair1=%d pair2=%d" [expr {$pair & 1}] [expr {($pair >> 1) & 1}] [expr {($pair >> 2) & 1}]]
-    set log [bench::run $folder column "column, pair $pair" $includes "$scale$bits\n[bench::body column.sp]" progress]
+    set deck "$scale$bits\n[bench::for_netlist [bench::body column.sp] $env(SIGNOFF_NETLIST)]"
+    set log [bench::run $folder column "column, pair $pair" $includes $deck progress]
 
     set figures [conversion::column_figures $folder $pair]
     dict set figures analog_uw [conversion::log_value $log analog_uw]

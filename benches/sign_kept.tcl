@@ -7,7 +7,7 @@ source [file join $root scripts signs.tcl]
 source [file join $root scripts bench.tcl]
 
 set folder $env(SIGNOFF_DIR)
-set body [bench::body array_dc.sp]
+set body [bench::for_netlist [bench::body array_dc.sp] $env(SIGNOFF_NETLIST)]
 bench::prepare $folder
 
 # pair differences of one run, after every level is checked against its window

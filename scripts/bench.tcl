@@ -17,6 +17,33 @@ proc bench::body {name {replacements {}}} {
     return [join [lrange [split $text \n] 1 end] \n]
 }
 
+# A deck body fitted to the netlist it runs on. Where the netlist brings its own
+# column_array, the deck's include of the schematic array is dropped so that the
+# subcircuit is defined once. The extracted array is flat, so a probe of cell N's
+# node n is xarray.xN_n there instead of xarray.xN.n.
+proc bench::for_netlist {body netlist} {
+    if {[catch {open $netlist} handle]} {
+        error "no netlist at $netlist"
+    }
+    set text [read $handle]
+    close $handle
+    if {![regexp -line -indices {^\.subckt\s+column_array\M.*$} $text start]} {
+        return $body
+    }
+    if {![regexp -start [lindex $start 1] -indices -line {^\.ends\M.*$} $text end]} {
+        error "column_array in $netlist has no .ends"
+    }
+    set array [string range $text [lindex $start 1] [lindex $end 0]]
+    set lines [lmap line [split $body \n] {
+        expr {[regexp {^\.include\s+\S*/spice/column_array\.spice\s*$} $line] ? [continue] : $line}
+    }]
+    set body [join $lines \n]
+    if {![regexp -nocase {\mpixel_cell\M} $array]} {
+        regsub -all {\m(xarray)\.x(\d+)\.(\w+)} $body {\1.x\2_\3} body
+    }
+    return $body
+}
+
 # the run folder gets the kit's start-up file, since ngspice reads it from there
 proc bench::prepare {folder} {
     set handle [open [file join $folder .spiceinit] w]

@@ -62,8 +62,10 @@ proc run_column::tools {} {
             error "no $model.osdi under $env(PDK_ROOT)/ihp-sg13g2"
         }
     }
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on the PATH"
+    foreach tool {ngspice signoff} {
+        if {[auto_execok $tool] eq ""} {
+            error "$tool is not on the PATH"
+        }
     }
     kit::spice_options [file join $root signoff potresidue.toml]
 }
@@ -80,6 +82,27 @@ proc run_column::new_folder {base} {
         }
     }
     error "no free run folder under $base"
+}
+
+# The drawn array as the sign-off simulates it, extracted by the sign-off's own
+# configuration and copied into the run folder at once, since every extraction
+# writes to the same file.
+proc run_column::extracted_array {folder} {
+    variable root
+    if {![file readable [file join $root build layout column_array.gds]]} {
+        error "no layout of the array; run make layout-gds"
+    }
+    set here [pwd]
+    cd $root
+    set failed [catch {exec signoff extract signoff/potresidue.toml column_array 2>@1} log]
+    cd $here
+    set extracted [file join $root build extracted column_array.spice]
+    if {$failed || ![file readable $extracted]} {
+        error "the array could not be extracted: [lindex [split [string trim $log] \n] end]"
+    }
+    set path [file join $folder column_array.spice]
+    file copy -force $extracted $path
+    return $path
 }
 
 proc run_column::refuse {message} {
@@ -131,21 +154,24 @@ proc run_column::main {argv} {
     # passives follow the process as in the sign-off corners
     set passives [dict get {tt typ ss wcs ff bcs sf typ fs typ} $process]
 
-    set cells {pixel_cell bias_bank ramp_gen sense_amp}
+    set cells {bias_bank ramp_gen sense_amp}
     foreach cell $cells {
         if {![file readable [file join $root build netlist $cell.spice]]} {
             refuse "no netlist of $cell; run make netlists"
         }
     }
     set folder [new_folder [file join $root build column "${corner}_${vdd}V_${temp}C_pair${pair}_seed$seed"]]
+    if {[catch {extracted_array $folder} array]} {
+        refuse $array
+    }
 
     set handle [open [file join $folder header.spice] w]
     puts -nonewline $handle [kit::header $process $vdd $temp $seed $passives $options]
     close $handle
 
     set handle [open [file join $folder cells.spice] w]
-    foreach cell $cells {
-        set netlist [open [file join $root build netlist $cell.spice]]
+    foreach path [concat [lmap cell $cells {file join $root build netlist $cell.spice}] [list $array]] {
+        set netlist [open $path]
         puts $handle [read $netlist]
         close $netlist
     }

@@ -106,9 +106,10 @@ test clean-build-command {make column CORNER=mos_ss VDD=1.08 TEMP=-40 PAIR=3 on 
         [regexp -line {^\.temp -40$} $header] \
         [regexp -line {^\.param vdd=1.08$} $header] \
         [regexp -line "^\\.option seed=1 [kit::spice_options [file join $root signoff potresidue.toml]]$" $header] \
+        [regexp -line {^\.subckt column_array } [conversion::read_file [file join $run column_array.spice]]] \
         $again [file isdirectory $run] [file isdirectory [file join [file dirname $run] run2]]
 } -cleanup {
     file delete -force $copy $fake
-} -result {1 0 1 1 0 1 1 1 1 1 1 1 1}
+} -result {1 0 1 1 0 1 1 1 1 1 1 1 1 1}
 
 cleanupTests
