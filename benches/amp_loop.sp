@@ -23,8 +23,14 @@ xarray vdd 0 vp vbsf vbamp
 + sel0 sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel
 + col column_array
 
-* sense amplifier input: its 0.5 pF cap_cmim and a 30 um run from the array
-xsa_cap col 0 cap_cmim w=18.2u l=18.2u
+* The sense amplifier loads the column as in readout, with the ramp precharged on its other input.
+* Its clock is held low, in reset: the input pair then carries the least gate charge, so the column
+* sees its lightest load and the readout loop its least phase margin.
+vpre pre_n 0 0
+xramp vdd 0 pre_n vbn vcn ramp ramp_gen
+vclk clk 0 0
+xsa vdd 0 clk ramp col dec vbn vcn sense_amp
+* 30 um run from the array to the amplifier
 xsa_run col 0 cparasitic c=5f
 
 * With every select open the column has no DC path, and the operating point fails

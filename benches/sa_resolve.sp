@@ -1,7 +1,7 @@
 sa_resolve: sense amplifier trip point and decision time at the level of one pixel cell
 
 .include $ROOT/benches/lib/parts.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -19,23 +19,29 @@ xcell vddcell 0 vp vbsf vbamp rst sel col pixel_cell
 * column wire with the select junctions of the idle cells, estimate
 xwire col 0 cparasitic c=50f
 
-* ramp capacitor as in ramp_gen, held near the column level by 1 Gohm and moved by charge pulses
-* The pulses fall in clk-low halves only, and every move is measured, not assumed.
-eramp rampset 0 col 0 1
-rramp rampset inp 1g
-xcramp inp 0 cap_cmim w=26u l=26u m=1
+* ramp capacitor and wire as in ramp_gen, fed from vlevel and three pulse sources through 100 kohm
+* The time constant of about 100 ns keeps the kickback on the capacitor through a decision, as the
+* ramp's own sink does, and a pulse of a few volts still moves inp by 100 mV in a clk-low half.
+* The measurement sets every level and pulse height.
+vlevel drive0 0 0.4
+vmove drive1 drive0 pulse(0 0 6.5n 50p 50p 3.8n 20n)
+vback drive2 drive1 pulse(0 0 16.5n 50p 50p 2.2n 20n)
+vtrim drive3 drive2 pulse(0 0 19.3n 50p 50p 1.2n 20n)
+rdrive drive3 inp 100k
+xcramp inp 0 cap_cmim w=25.7u l=25.7u m=1
 xwramp inp 0 cparasitic c=15f
-vmove move 0 0
-vback back 0 0
-vshmove shmove 0 pulse(0 1 0.2n 50p 50p 0.45n 20n)
-vshback shback 0 pulse(0 1 7n 50p 50p 0.45n 20n)
-bcharge 0 inp i = v(move)*v(shmove) + v(back)*v(shback)
 
-* clock, sense amplifier on its own supply, and a kit buffer as the logic input on dec
+* clock, sense amplifier on its own supply, dec with its route and the logic's input buffer
 xclk clk 0 clock_source vhigh={vdd} delay=1n
 vsa vsa 0 {vdd}
-xsa vsa 0 clk inp col dec sense_amp
+xsa vsa 0 clk inp col dec vbn vcn sense_amp
+xdec_wire dec 0 cparasitic c=10f
 xnext decq dec vddd 0 sg13g2_buf_1
+
+* tail source whose saturation margin the measurement reports
+.control
+set tail_device = n.xsa.xmcs.nsg13_lv_pmos
+.endc
 
 .include $ROOT/benches/lib/sa_measure.spice
 .end

@@ -13,7 +13,7 @@ xarray vdd vss vp vbsf vbamp
 + col column_array
 
 xramp vdd vss pre_n vbn vcn ramp ramp_gen
-xsa vdd vss clk ramp col dec sense_amp
+xsa vdd vss clk ramp col dec vbn vcn sense_amp
 
 * bias lines from the bank to the array and the ramp, about 150 um of metal2
 xwire_vbsf vbsf vss cparasitic c=20f

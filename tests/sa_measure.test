@@ -8,6 +8,14 @@ namespace eval sa_measure {
     array set logs {}
 }
 
+# The tail cases hold a kit PMOS, so the run folder gets the kit's typical models and the
+# start-up file that loads its compiled devices.
+proc sa_measure::kit_files {folder} {
+    source [file join [file dirname $sa_measure::cases] .. scripts kit.tcl]
+    makeFile [kit::header tt 1.2 27 ""] kit_header.sp $folder
+    makeFile [kit::spiceinit] .spiceinit $folder
+}
+
 # ngspice log of one case deck, run once
 proc sa_measure::log {name} {
     variable cases
@@ -17,6 +25,7 @@ proc sa_measure::log {name} {
         if {![file exists $deck]} {
             error "no deck $deck"
         }
+        kit_files [temporaryDirectory]
         set here [pwd]
         cd [temporaryDirectory]
         catch {exec ngspice -b $deck 2>@1} output
@@ -81,13 +90,17 @@ test sa-measure-slope {an offset that grows by 2.3% of the level} -body {
     sa_measure::figures slope offset_mv trip_lo_mv trip_hi_mv trip_slope_pct
 } -match sa_near -result {3.1 0.015 257.065 0.05 349.135 0.05 2.3 0.11}
 
+# The ramp input drains through its 100 kohm drive with a time constant of 101 ns (1.01 pF), so a
+# kick made at 0.2 ns past the edge has 0.8 mV x exp(-1.41 ns / 101 ns) = 0.789 mV left when dec
+# crosses. The column's 10 Mohm keeps nearly all of its kick.
+
 test sa-measure-kick-up-larger {the larger kickback comes with the rising decision} -body {
     sa_measure::figures positive kick_ramp_mv kick_col_mv
-} -match sa_near -result {0.8 0.005 -1.4 0.005}
+} -match sa_near -result {0.789 0.003 -1.4 0.005}
 
 test sa-measure-kick-down-larger {the larger kickback comes with the falling decision} -body {
     sa_measure::figures negative kick_ramp_mv kick_col_mv
-} -match sa_near -result {-0.8 0.005 1.4 0.005}
+} -match sa_near -result {-0.789 0.003 1.4 0.005}
 
 test sa-measure-droop-high {dec holds 5 mV below the supply and 2 mV above ground} -body {
     sa_measure::figures positive dec_droop_mv
@@ -115,6 +128,31 @@ test sa-measure-slow {a decision still pending when clk falls gives no figure} -
     list [regexp {no decision 1 mV past the trip point before clk fell} [sa_measure::log slow]] \
         [catch {sa_measure::figures slow resolve_ns}]
 } -result {1 1}
+
+test sa-measure-overdrive {both timed decisions sit 1 mV past the trip point} -body {
+    concat [sa_measure::figures positive up_od_mv down_od_mv] [sa_measure::figures negative up_od_mv down_od_mv]
+} -match sa_near -result {1 0.005 -1 0.005 1 0.005 -1 0.005}
+
+# 10.2 mV through 10 fF onto 0.52 pF moves the column 0.196 mV between the trim and the edge.
+test sa-measure-drift {a column that jumps after the last trim misses the overdrive and gives no figure} -body {
+    list [regexp {a timed decision missed its 1 mV overdrive: up 0\.80\d* mV, down -1\.19\d* mV} [sa_measure::log drift]] \
+        [catch {sa_measure::figures drift resolve_ns}]
+} -result {1 1}
+
+test sa-measure-tail-saturated {the tail margin is the model's vds - vdss of the named device} -body {
+    lassign [sa_measure::figures tail tail_margin_mv model_margin_mv] measured model
+    list [expr {abs($measured - $model) < 0.01}] [expr {$measured > 50 && $measured < 200}]
+} -result {1 1}
+
+test sa-measure-tail-triode {a tail source in triode gives a negative margin} -body {
+    lassign [sa_measure::figures triode tail_margin_mv model_margin_mv] measured model
+    list [expr {abs($measured - $model) < 0.01}] [expr {$measured < -20}]
+} -result {1 1}
+
+test sa-measure-tail-missing {a tail device that is not in the deck gives no figure} -body {
+    list [regexp {no tail device n.xnotail.nsg13_lv_pmos} [sa_measure::log notail]] \
+        [catch {sa_measure::figures notail resolve_ns}] [catch {sa_measure::figures notail tail_margin_mv}]
+} -result {1 1 1}
 
 test sa-measure-missing-deck {a case without a deck fails} -body {
     sa_measure::log nosuchcase

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 70 80 70 {}
-L 4 -80 -10 -80 70 {}
-L 4 80 -10 80 70 {}
+L 4 -80 110 80 110 {}
+L 4 -80 -10 -80 110 {}
+L 4 80 -10 80 110 {}
 B 5 97.5 7.5 102.5 12.5 {name=vdd dir=inout}
 L 7 80 10 100 10 {}
 T {vdd} 75 4 0 1 0.2 0.2 {}
@@ -29,5 +29,11 @@ T {inm} -75 44 0 0 0.2 0.2 {}
 B 5 97.5 47.5 102.5 52.5 {name=dec dir=out}
 L 7 80 50 100 50 {}
 T {dec} 75 44 0 1 0.2 0.2 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=vbn dir=in}
+L 7 -100 70 -80 70 {}
+T {vbn} -75 64 0 0 0.2 0.2 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=vcn dir=in}
+L 7 -100 90 -80 90 {}
+T {vcn} -75 84 0 0 0.2 0.2 {}
 T {@symname} -75 -30 0 0 0.25 0.25 {}
-T {@name} -75 75 0 0 0.2 0.2 {}
+T {@name} -75 115 0 0 0.2 0.2 {}

@@ -2,34 +2,50 @@
 
 .control
 set num_threads=1
-save vdd clk dec inp col i(vsa)
+save vdd vddcell clk dec inp col i(vsa)
 
 * Three runs, with the cell at its own level and then 50 mV below and above it. Every trial takes two
 * clock periods: a 50 mV decision of the sign opposite to the stored one at t0+1n, then the test
-* decision at t0+11n. The ramp is moved by charge at t0+0.2n and t0+7n.
+* decision at t0+11n. The first trial starts at 10 ns, after one idle clock period.
+* The ramp input is a capacitor fed through a resistor from vlevel and three pulse sources in series.
+* At each stop vlevel is set to the level wanted and the next pulse gets the height that brings inp
+* there: vmove before the 50 mV decision, vback and then vtrim before the test decision.
 * An exact 'stop when time =' was seen to be skipped now and then, so every stop is a 'time >' one
 * and a run that misses one gives no figures.
 
 * state kept across runs, in the const plot, since every transient opens a new plot
 let period = 20n
-let pulse_time = 0.5n
+let lead = 10n
+let edge = 50p
+let move_at = 6.5n
+let move_width = 3.8n
+let back_at = 16.5n
+let back_width = 2.2n
+let trim_at = 19.3n
+let trim_width = 1.2n
 let shifts = vector(3)
 let shifts[1] = -50m
 let shifts[2] = 50m
 let levels = vector(3)
 let offsets = vector(3)
 let supply = 0
+let cell_supply = 0
 let vhalf = 0
 let run = 0
 let trial = 0
 let ntrials = 0
-let cramp = 1.05p
+let tau = 100n
 let valid = 1
 let stored = 1
 let presign = 1
 let target = 0
+let goal = 0
 let col_now = 0
 let inp_now = 0
+let inp_start = 0
+let height = 0
+let width = 0
+let gain = 0
 let t0 = 0
 let tstop = 0
 let lo = 0
@@ -37,6 +53,8 @@ let hi = 0
 let lo_hit = 0
 let hi_hit = 0
 let x = 0
+let x_up = 0
+let x_down = 0
 let decided = 0
 let droop = 0
 let up_ns = 0
@@ -45,8 +63,9 @@ let kick_ramp = 0
 let kick_col = 0
 let level_sum = 0
 let level_count = 0
-let amplitude = 0
 let power = 0
+let tail_margin = 1
+let probed = 0
 
 * bisection brackets and steps
 * At the cell's level the trip point sets the 1 mV overdrive of the timed decisions, so its bracket
@@ -59,20 +78,21 @@ let steps_shift = 6
 
 while const.run < 3
   * XSPICE event nodes stay frozen in every transient after the first unless the circuit is reset.
-  * A reset costs 0.2 s and drops the options of this block, so they are set at every run.
+  * A reset costs 0.2 s and drops the options and alters of this block, so they are set at every run.
   if const.run > 0
     reset
   end
-  * Looser than the project's reltol, which halves the run time. At slow_cold without mismatch the
-  * trip points agreed within 10 uV and resolve_ns within 1% with a run at reltol=1e-5 and 20 ps steps,
-  * and dec_droop_mv read 0.5 mV lower.
-  option trtol=2 reltol=5e-4
+  * Looser than the project's reltol and trtol, which halves the run time. At slow_cold without
+  * mismatch the trip points agreed within 10 uV and resolve_ns within 1% with a run at reltol=1e-5,
+  * trtol=2 and 20 ps steps.
+  option trtol=7 reltol=5e-4
   if const.run > 0
-    let tmp = const.supply + const.shifts[const.run]
+    let tmp = const.cell_supply + const.shifts[const.run]
     alter vcell dc = $&tmp
   end
-  alter vmove dc = 0
-  alter vback dc = 0
+  alter @vmove[pulse] = [ 0 0 $&const.move_at $&const.edge $&const.edge $&const.move_width $&const.period ]
+  alter @vback[pulse] = [ 0 0 $&const.back_at $&const.edge $&const.edge $&const.back_width $&const.period ]
+  alter @vtrim[pulse] = [ 0 0 $&const.trim_at $&const.edge $&const.edge $&const.trim_width $&const.period ]
 
   if const.run = 0
     let const.lo = -const.bracket_level
@@ -88,21 +108,30 @@ while const.run < 3
   let const.level_sum = 0
   let const.level_count = 0
   let const.trial = 0
-  let const.tstop = 0.1n
+  let const.tstop = const.lead - 3.7n
   delete all
   stop when time > $&const.tstop
   * The 50 ps maximum step sets the decision time. At 200 ps resolve_ns came out 4 to 7% short.
-  tran 50p 400n
+  * The shifted runs time nothing, and 100 ps moves their trip points by under 1 uV.
+  if const.run = 0
+    tran 50p 500n
+  else
+    tran 100p 500n
+  end
   let tmp = time[length(time)-1] - const.tstop
-  if (tmp < 0) | (tmp > 0.5n)
+  if (tmp < 0) | (tmp > 0.15n)
     let const.valid = 0
   end
   let tmp = v(vdd)[length(v(vdd))-1]
   let const.supply = tmp
   let const.vhalf = tmp/2
+  if const.run = 0
+    let tmp = v(vddcell)[length(v(vddcell))-1]
+    let const.cell_supply = tmp
+  end
 
   while const.trial < const.ntrials
-    let const.t0 = const.trial*const.period
+    let const.t0 = const.lead + const.trial*const.period
 
     * target and the sign of the decision before it
     if (const.run = 0) & (const.trial = const.ntrials - 2)
@@ -118,55 +147,33 @@ while const.run < 3
       end
     end
 
-    * move the ramp to the pre-decision level
+    * vmove: to 50 mV on the other side, for the decision at t0+1n
     let tmp = v(inp)[length(v(inp))-1]
-    let const.inp_now = tmp
+    let const.inp_start = tmp
     let tmp = v(col)[length(v(col))-1]
-    let const.col_now = tmp
-    let tmp = const.cramp*(const.col_now + const.target + 50m*const.presign - const.inp_now)/const.pulse_time
-    let const.amplitude = tmp
-    alter vmove dc = $&tmp
+    let const.goal = tmp + const.target + 50m*const.presign
+    let const.width = const.move_width + const.edge
+    let const.gain = 1/(1 - exp(-const.width/const.tau)) - 1
+    let const.height = (const.goal - const.inp_start)*const.gain
+    alter vlevel dc = $&const.goal
+    alter @vmove[pulse] = [ 0 $&const.height $&const.move_at $&const.edge $&const.edge $&const.move_width $&const.period ]
     delete all
-    let const.tstop = const.t0 + 3n
+    let const.tstop = const.t0 + 6.3n
     stop when time > $&const.tstop
     resume
     let tmp = time[length(time)-1] - const.tstop
-    if (tmp < 0) | (tmp > 0.5n)
+    if (tmp < 0) | (tmp > 0.15n)
       let const.valid = 0
     end
 
-    * calibrate the ramp capacitance on the move just made, then step back to the target
-    let tmp = const.t0 + 0.15n
-    meas tran vbefore find v(inp) at=$&tmp
+    * The move just made calibrates the drive's time constant.
     let tmp = const.t0 + 0.9n
     meas tran vafter find v(inp) at=$&tmp
-    meas tran cafter find v(col) at=$&tmp
-    let tmp = vafter - vbefore
-    if abs(tmp) > 2m
-      let const.cramp = const.amplitude*const.pulse_time/tmp
+    let tmp = vafter - const.inp_start
+    let tmp2 = const.goal + const.height - const.inp_start
+    if (abs(tmp) > 2m) & (abs(tmp2) > abs(tmp))
+      let const.tau = -const.width/ln(1 - tmp/tmp2)
     end
-    let tmp = const.cramp*(cafter + const.target - vafter)/const.pulse_time
-    alter vback dc = $&tmp
-    delete all
-    let const.tstop = const.t0 + 15.8n
-    stop when time > $&const.tstop
-    resume
-    let tmp = time[length(time)-1] - const.tstop
-    if (tmp < 0) | (tmp > 0.5n)
-      let const.valid = 0
-    end
-
-    * read the test decision and the input just before its clock edge
-    let tmp = const.t0 + 10.9n
-    meas tran vtest find v(inp) at=$&tmp
-    meas tran ctest find v(col) at=$&tmp
-    let tmp = vtest - ctest
-    let const.x = tmp
-    let tmp = ctest
-    let const.level_sum = const.level_sum + tmp
-    let const.level_count = const.level_count + 1
-    let tmp = v(dec)[length(v(dec))-1]
-    let const.decided = tmp gt const.vhalf
 
     * dec held after the previous test, if it was a timed one
     * A bisection step a few microvolts from the trip point may still be deciding when clk falls,
@@ -186,6 +193,94 @@ while const.run < 3
       end
     end
 
+    * vback: to the test level
+    let tmp = v(inp)[length(v(inp))-1]
+    let const.inp_start = tmp
+    let tmp = v(col)[length(v(col))-1]
+    let const.goal = tmp + const.target
+    let const.width = const.back_width + const.edge
+    let const.gain = 1/(1 - exp(-const.width/const.tau)) - 1
+    let const.height = (const.goal - const.inp_start)*const.gain
+    alter vlevel dc = $&const.goal
+    alter @vback[pulse] = [ 0 $&const.height $&const.back_at $&const.edge $&const.edge $&const.back_width $&const.period ]
+    delete all
+    let const.tstop = const.t0 + 9.1n
+    stop when time > $&const.tstop
+    resume
+    let tmp = time[length(time)-1] - const.tstop
+    if (tmp < 0) | (tmp > 0.15n)
+      let const.valid = 0
+    end
+
+    let tmp = const.t0 + 9.0n
+    meas tran vafter find v(inp) at=$&tmp
+    let tmp = vafter - const.inp_start
+    let tmp2 = const.goal + const.height - const.inp_start
+    if (abs(tmp) > 2m) & (abs(tmp2) > abs(tmp))
+      let const.tau = -const.width/ln(1 - tmp/tmp2)
+    end
+
+    * vtrim: the last correction before the test edge
+    * The column still settles from the last decision's kickback, so its level at the edge is
+    * extrapolated from the last nanosecond.
+    let tmp = v(inp)[length(v(inp))-1]
+    let const.inp_start = tmp
+    let tmp = const.t0 + 8.1n
+    meas tran cearly find v(col) at=$&tmp
+    let tmp = v(col)[length(v(col))-1]
+    let const.goal = tmp + (tmp - cearly)*1.8 + const.target
+    let const.width = const.trim_width + const.edge
+    let const.gain = 1/(1 - exp(-const.width/const.tau)) - 1
+    let const.height = (const.goal - const.inp_start)*const.gain
+    alter vlevel dc = $&const.goal
+    alter @vtrim[pulse] = [ 0 $&const.height $&const.trim_at $&const.edge $&const.edge $&const.trim_width $&const.period ]
+
+    * The tail source is probed 0.8 ns into each timed decision, where the deck names it.
+    let const.probed = 0
+    if $?tail_device
+      if (const.run = 0) & (const.trial >= const.ntrials - 2)
+        delete all
+        let const.tstop = const.t0 + 11.8n
+        stop when time > $&const.tstop
+        resume
+        let tmp = time[length(time)-1] - const.tstop
+        if (tmp < 0) | (tmp > 0.15n)
+          let const.valid = 0
+        end
+        * A device that is not there leaves tmp at its preset, and the run without figures.
+        let tmp = -1e9
+        let tmp = @{$tail_device}[vds] - @{$tail_device}[vdss]
+        if tmp < -1e8
+          echo "no tail device $tail_device"
+          let const.valid = 0
+        end
+        if tmp < const.tail_margin
+          let const.tail_margin = tmp
+        end
+        let const.probed = 1
+      end
+    end
+
+    delete all
+    let const.tstop = const.t0 + 16.3n
+    stop when time > $&const.tstop
+    resume
+    let tmp = time[length(time)-1] - const.tstop
+    if (tmp < 0) | (tmp > 0.15n)
+      let const.valid = 0
+    end
+
+    * read the test decision and the input just before its clock edge
+    let tmp = const.t0 + 10.9n
+    meas tran vtest find v(inp) at=$&tmp
+    meas tran ctest find v(col) at=$&tmp
+    let tmp = vtest - ctest
+    let const.x = tmp
+    let tmp = ctest
+    let const.level_sum = const.level_sum + tmp
+    let const.level_count = const.level_count + 1
+    let tmp = v(dec)[length(v(dec))-1]
+    let const.decided = tmp gt const.vhalf
     let const.stored = const.decided
 
     * dec held after the pre-decision
@@ -211,10 +306,12 @@ while const.run < 3
       let tmp = const.t0 + 10.5n
       meas tran tedge when v(clk)=$&const.vhalf rise=1 from=$&tmp
       meas tran tdec when v(dec)=$&const.vhalf cross=1 from=$&tmp
-      if (tedge < 0) | (tdec <= tedge)
+      let tmp = const.t0 + 15.9n
+      if (tedge < 0) | (tdec <= tedge) | (tdec > tmp)
         echo "no decision 1 mV past the trip point before clk fell"
         let const.valid = 0
       end
+      let tmp = const.t0 + 10.5n
       meas tran kramp find v(inp) when v(dec)=$&const.vhalf cross=1 from=$&tmp
       meas tran kcol find v(col) when v(dec)=$&const.vhalf cross=1 from=$&tmp
       let tmp = kramp - vtest
@@ -228,8 +325,15 @@ while const.run < 3
       let tmp = tdec - tedge
       if const.presign < 0
         let const.up_ns = tmp*1e9
+        let const.x_up = const.x
       else
         let const.down_ns = tmp*1e9
+        let const.x_down = const.x
+      end
+      if $?tail_device
+        if const.probed = 0
+          let const.valid = 0
+        end
       end
     else
       if const.decided
@@ -246,6 +350,7 @@ while const.run < 3
     end
     let const.trial = const.trial + 1
   end
+  alter @vmove[pulse] = [ 0 0 $&const.move_at $&const.edge $&const.edge $&const.move_width $&const.period ]
 
   * hold after the last timed decision, and the supply current over the run
   if const.run = 0
@@ -295,12 +400,23 @@ let dec_droop_mv = 1000*droop
 let power_uw = 1e6*power
 let kick_ramp_mv = 1000*kick_ramp
 let kick_col_mv = 1000*kick_col
-* a missed stop, a trip point outside its bracket or a timed decision that never came leaves the run
-* without figures, so that it fails
+
+* Each timed decision must sit 1 mV past the trip point within 5%, or its time means nothing.
+let up_od_mv = 1000*(x_up - offsets[0])
+let down_od_mv = 1000*(x_down - offsets[0])
+if (abs(up_od_mv - 1) > 0.05) | (abs(down_od_mv + 1) > 0.05)
+  echo "a timed decision missed its 1 mV overdrive: up $&up_od_mv mV, down $&down_od_mv mV"
+  let valid = 0
+end
+
+* a missed stop, a trip point outside its bracket, a timed decision that never came or missed its
+* overdrive leaves the run without figures, so that it fails
 if valid
   echo "resolve_ns = $&resolve_ns"
   echo "up_ns = $&up_ns"
   echo "down_ns = $&down_ns"
+  echo "up_od_mv = $&up_od_mv"
+  echo "down_od_mv = $&down_od_mv"
   echo "level_mv = $&level_mv"
   echo "trip_mv = $&trip_mv"
   echo "offset_mv = $&offset_mv"
@@ -311,5 +427,9 @@ if valid
   echo "kick_col_mv = $&kick_col_mv"
   echo "dec_droop_mv = $&dec_droop_mv"
   echo "power_uw = $&power_uw"
+  if $?tail_device
+    let tail_margin_mv = 1000*tail_margin
+    echo "tail_margin_mv = $&tail_margin_mv"
+  end
 end
 .endc

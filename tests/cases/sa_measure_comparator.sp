@@ -11,15 +11,13 @@ bcolumn columnset 0 v = {level} + {gain}*(v(vddcell) - {vdd})
 rcolumn columnset col 10meg
 ccolumn col 0 {ccol}
 
-* ramp moved by charge pulses, as in the bench
-eramp rampset 0 col 0 1
-rramp rampset inp 1g
+* ramp input driven as in the bench, from vlevel and three pulse sources through 100 kohm
+vlevel drive0 0 0.4
+vmove drive1 drive0 pulse(0 0 6.5n 50p 50p 3.8n 20n)
+vback drive2 drive1 pulse(0 0 16.5n 50p 50p 2.2n 20n)
+vtrim drive3 drive2 pulse(0 0 19.3n 50p 50p 1.2n 20n)
+rdrive drive3 inp 100k
 cramp inp 0 {cramp}
-vmove move 0 0
-vback back 0 0
-vshmove shmove 0 pulse(0 1 0.2n 50p 50p 0.45n 20n)
-vshback shback 0 pulse(0 1 7n 50p 50p 0.45n 20n)
-bcharge 0 inp i = v(move)*v(shmove) + v(back)*v(shback)
 
 * The comparator is clocked from a 1 ps tick at the middle of each rising clk edge. An adc_bridge on
 * clk itself switches at the first time point past the threshold, up to 40 ps late.
