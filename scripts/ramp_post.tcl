@@ -69,7 +69,9 @@ proc margins::figures {entries} {
     return $lines
 }
 
-# The 30 mV budget gates the run itself, because a [[goal]] sees only the figures of rows.
+# The 30 mV budget gates the run itself, because a [[goal]] sees only the figures of rows. It holds for
+# the drawn devices at every corner and crossing. A mismatch sample also moves the cell's level, and
+# with it the bottom of the range, so its margins are printed and not gated.
 proc margins::check {entries} {
     variable groups
     variable least_mv
@@ -97,7 +99,9 @@ proc main {folder with_margins} {
         foreach line [margins::figures $entries] {
             puts $line
         }
-        margins::check $entries
+        if {![info exists ::env(SIGNOFF_SEED)] || $::env(SIGNOFF_SEED) eq ""} {
+            margins::check $entries
+        }
     }
 }
 

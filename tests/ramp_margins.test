@@ -97,8 +97,16 @@ test margins-post-fails-budget {the post script prints the margins and then fail
     set folder [makeDirectory low_margin]
     write_ramp_run $folder
     makeFile [string map {"sink_unit M3 0.159" "sink_unit M3 0.1377"} $::good] margins.txt $folder
-    list [catch {exec env SIGNOFF_DIR=$folder tclsh [file join $::here .. scripts ramp_post.tcl] --margins 2>@1} output] \
+    list [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_SEED= tclsh [file join $::here .. scripts ramp_post.tcl] --margins 2>@1} output] \
         [regexp {sink_unit_margin_mv = 20\.00} $output] [regexp {M3 is 20\.0 mV above its vdsat} $output]
 } -result {1 1 1}
+
+test margins-post-mismatch {a mismatch sample prints a margin under 30 mV and is not failed for it} -body {
+    set folder [makeDirectory low_margin_seed]
+    write_ramp_run $folder
+    makeFile [string map {"sink_unit M3 0.159" "sink_unit M3 0.1377"} $::good] margins.txt $folder
+    set output [exec env SIGNOFF_DIR=$folder SIGNOFF_SEED=9 tclsh [file join $::here .. scripts ramp_post.tcl] --margins]
+    list [regexp {sink_unit_margin_mv = 20\.00} $output] [regexp {cascode_margin_mv = 20\.00} $output]
+} -result {1 1}
 
 cleanupTests

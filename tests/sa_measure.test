@@ -154,6 +154,11 @@ test sa-measure-tail-missing {a tail device that is not in the deck gives no fig
         [catch {sa_measure::figures notail resolve_ns}] [catch {sa_measure::figures notail tail_margin_mv}]
 } -result {1 1 1}
 
+test sa-measure-single-level {a deck that sets only_level gets the trip point and times without the slope} -body {
+    list [sa_measure::near {350 0.01 357.3 0.02 1.612 0.002 0.912 0.002} \
+        [sa_measure::figures single level_mv trip_mv up_ns down_ns]] [catch {sa_measure::figures single trip_slope_pct}]
+} -result {1 1}
+
 test sa-measure-missing-deck {a case without a deck fails} -body {
     sa_measure::log nosuchcase
 } -returnCodes error -match glob -result {no deck *sa_measure_nosuchcase.sp}

@@ -71,12 +71,18 @@ let probed = 0
 * At the cell's level the trip point sets the 1 mV overdrive of the timed decisions, so its bracket
 * ends 20 uV wide. At the shifted levels it only feeds trip_slope_pct, and a 94 uV bracket keeps that
 * within about 0.1%, since the two levels lie about 90 mV apart.
+* A deck that sets only_level measures the cell's own level alone, without the shifted runs.
+let runs = 3
+if $?only_level
+  let runs = 1
+end
+
 let bracket_level = 40m
 let steps_level = 12
 let bracket_shift = 3m
 let steps_shift = 6
 
-while const.run < 3
+while const.run < const.runs
   * XSPICE event nodes stay frozen in every transient after the first unless the circuit is reset.
   * A reset costs 0.2 s and drops the options and alters of this block, so they are set at every run.
   if const.run > 0
@@ -393,9 +399,11 @@ end
 let level_mv = 1000*levels[0]
 let offset_mv = 1000*offsets[0]
 let trip_mv = level_mv + offset_mv
-let trip_lo_mv = 1000*(levels[1] + offsets[1])
-let trip_hi_mv = 1000*(levels[2] + offsets[2])
-let trip_slope_pct = 100*(offsets[2] - offsets[1])/(levels[2] - levels[1])
+if runs = 3
+  let trip_lo_mv = 1000*(levels[1] + offsets[1])
+  let trip_hi_mv = 1000*(levels[2] + offsets[2])
+  let trip_slope_pct = 100*(offsets[2] - offsets[1])/(levels[2] - levels[1])
+end
 let dec_droop_mv = 1000*droop
 let power_uw = 1e6*power
 let kick_ramp_mv = 1000*kick_ramp
@@ -420,9 +428,11 @@ if valid
   echo "level_mv = $&level_mv"
   echo "trip_mv = $&trip_mv"
   echo "offset_mv = $&offset_mv"
-  echo "trip_lo_mv = $&trip_lo_mv"
-  echo "trip_hi_mv = $&trip_hi_mv"
-  echo "trip_slope_pct = $&trip_slope_pct"
+  if runs = 3
+    echo "trip_lo_mv = $&trip_lo_mv"
+    echo "trip_hi_mv = $&trip_hi_mv"
+    echo "trip_slope_pct = $&trip_slope_pct"
+  end
   echo "kick_ramp_mv = $&kick_ramp_mv"
   echo "kick_col_mv = $&kick_col_mv"
   echo "dec_droop_mv = $&dec_droop_mv"
