@@ -14,8 +14,43 @@ Mirror ratios off in weak inversion
 
 Wide-swing replicas in triode at fast_hot
    The replica cascodes of the bank left their bottom devices in triode at
-   fast_hot, and the ramp sink ran 10 % high. The bottom units are now 1u/8u,
-   which brings the sink to about +6 % there.
+   fast_hot, and the ramp sink ran 10 % high. The bottom units were made
+   1u/8u, which brought the sink to about +6 % there.
+
+Cascoded diodes cannot saturate at 105 C
+   In a wide-swing diode the cascode's drain sits at the bottom unit's gate, so
+   both devices keep 30 mV above vdsat only if that gate voltage exceeds both
+   vdsats plus 60 mV. At ff and 105 C vbn is 0.21 V and each vdsat (PSP's vdss)
+   is 0.14 to 0.17 V, so the diode cascodes sat 70 to 104 mV below vdsat and
+   the step rose 4 % hot. A plain diode without a cascode does not help either,
+   because these long devices still change their current by 3 to 4 % per
+   50 mV of drain voltage, which gave 8 % of error at slow_cold. The reference
+   diode is now level-shifted: MRS lifts the reference node one Vgs above vbn,
+   so MRC keeps 60 mV or more at every corner while its bottom units see the
+   same drain voltage as every other unit.
+
+Level shifter current taken from the reference
+   MRS's current has to leave through a device on vbn. As a fifth whole unit
+   that device sat at vds = vbn, 0.10 V at ff and 105 C and 0.26 V at ss and
+   -40 C, against 0.14 to 0.19 V for the other units, and moved the sink by
+   +2.3 % hot and -1.2 % cold. MRD is now 0.3u/12u and carries 4 to 12 nA, and
+   MRS is 0.15u/100u to keep its Vgs. The sink current stays within 397 to
+   402 nA at every corner and crossing.
+
+Cascode gate tracking
+   With the first vcn diode (0.3u/10u at 0.2 uA) the unit bottoms kept 8 mV
+   above vdsat at ff and -40 C and 44 mV at ss and 105 C. A vcn diode in
+   strong inversion rises faster with temperature than a weakly inverted
+   cascode, so its length and current were traded until every listed corner
+   and crossing sat within 30 to 50 mV. The window is narrow: at the bottom of
+   the cells' range the sink has 74 mV for its two margins at ff, 1.08 V,
+   105 C, and 0.565u/9u at 0.3 uA leaves 30.4 mV to its cascode and 30.4 mV to
+   the bottom at fs, 1.08 V, -40 C.
+
+Sink current mismatch
+   With 1u/8u units the sink current had a sigma of 2.1 % at slow_cold over 40
+   DC seeds, enough to take the lowest step under 3.3 mV. The units are now
+   6u/12u (72 um2), which gives 1.3 %.
 
 One vbamp replica shifted the whole column
    A single replica of the cell's load device gave vbamp its own mismatch,
@@ -58,38 +93,88 @@ Resistor reference spread 3.5 times over the corners
    A reference from the kit's rhigh resistor spread 3.5 times over the corners
    (about -2300 ppm/K and its process spread), which gave a slow decision at
    slow_cold or too much kickback at fast_hot. It was replaced by two series
-   NMOS in triode with their gates at vdd, which give 0.9 to 1.2 uA at every
-   corner. The reference is a passive divider into a diode, with one operating
-   point and no loop, so it needs no start-up circuit. It is the one bias of
-   the column that does not come from IREF, and the datasheet says so.
+   NMOS in triode with their gates at vdd, which still spread 0.80 to 1.55 uA
+   over the corners and crossings.
+
+Tail below saturation at every corner
+   The tail source copied that reference by width and sat 44 to 86 mV below
+   its vdsat at every corner, so its current fell from 14.5 to 12.3 uA as the
+   level rose by 57 mV. The tail now takes two cascoded bank units on vbn and
+   vcn (0.4 uA from IREF) into a PMOS diode with a replica of the tail switch,
+   and copies both 22 times. The diode is weakly inverted, so the tail's vdsat
+   is near its floor of about 4.3 kT/q (93 mV at slow_cold).
+
+Wide tail switch kicked the tail node
+   With the switch made of 1u units, its gate edge pulled the tail node down
+   by 0.2 V at every clock edge, and the tail took 0.7 ns to recharge it. The
+   switch unit is now the narrowest device, 0.15u/0.13u, which drops 2 mV at
+   the tail current.
+
+Stack at the highest cell
+   At slow_cold the highest cell (0.40 V) plus the pair's Vsg, the switch drop
+   and the tail's vdsat need about 1.10 V with a 1u/0.2u pair at 3.5 uA a
+   side. A wider pair would close it but kicks the ramp past 1 mV (1.2u gave
+   1.09 mV at fast_hot), and less tail current slows the decision past the
+   budget (15 units gave 3.37 ns at 0.40 V). The tail keeps about 5 mV above
+   vdsat at the nominal level and falls 20 mV below it at the highest cell,
+   where the decision still takes 3.0 ns.
 
 Larger input pair kicked the column
-   An input pair of 4u/0.26u kicked the column by about 6 mV. It is back at
-   1u/0.13u, which keeps the kickback under 1.2 mV at slow_cold and 1.7 mV at
-   fast_hot.
+   An input pair of 4u/0.26u kicked the column by about 6 mV. It went back to
+   1u/0.13u. With the weakly inverted pair of the current tail, 2u/0.2u kicked
+   the ramp by 1.1 mV and the column by 2.5 mV at slow_cold, so the pair is
+   1u/0.2u.
 
 Charge injection from the resets
    The reset devices pulled dp and dm about 0.1 V below vss on release, which
    cost about 0.5 ns of decision time. They are now minimum width.
 
 Trip-point slope with mismatch (open)
-   Without mismatch the trip point follows the level within 0.04 %, but with
+   Without mismatch the trip point follows the level within 0.12 %, but with
    the amplifier's own mismatch the slope has a sigma of about 1 % at
-   slow_cold (25 of 40 seeds outside the 0.3 % budget). The latch engages only
-   once dp nears |Vtp| + Vtn, about 0.95 V at slow_cold, and by then the pair
-   has left saturation at a point set by the level, so the gain that refers the
-   latch offset to the input changes by about 25 % per 100 mV. Larger latch or
-   pair devices barely helped and cost decision time or kickback. The budget
-   stays open, and the conversion rows show what it costs.
+   slow_cold. The latch engages only once dp nears |Vtp| + Vtn, about 0.95 V at
+   slow_cold, and by then the pair has left saturation at a point set by the
+   level, so the gain that refers the latch offset to the input changes by
+   about 25 % per 100 mV. A saturated tail did not change this: 10 mV put on
+   the gate of MLP alone moves the slope by 1.5 to 1.9 % whatever the tail
+   current, while 10 mV on MLNP moves it by none. Smaller latch PMOS (1u/0.2u)
+   decided 0.3 ns sooner but raised the sigma to 1.3 %, and a bulk tied to the
+   tail raised the sensitivity. The latch PMOS stay 2u/0.3u, the budget stays
+   open, and the conversion rows show what it costs.
+
+Bigger output gates slowed the decision
+   The output inverters and the NAND latch at twice their width loaded outp,
+   outm and the inverter outputs more than they gained, and the decision at
+   the highest cell took 0.1 ns longer. They keep their first sizes.
 
 sa_resolve bench
    Restarting from an operating point at every trial cost about 0.3 s of gmin
    stepping each time, because the set-reset latch sits metastable, so each
    level is one transient with stop and resume. A 500 ohm ramp source drained
-   the kickback and doubled the apparent kickback difference, so the ramp is a
-   held capacitor moved by charge pulses. A 20 ps maximum step gave 0.2 mV
-   errors in the trip point against a reference run, and dec_droop first
-   counted metastable bisection steps a few microvolts from the trip point.
+   the kickback and doubled the apparent kickback difference. A 20 ps maximum
+   step gave 0.2 mV errors in the trip point against a reference run, and
+   dec_droop first counted metastable bisection steps a few microvolts from
+   the trip point.
+
+Ramp input driven through a resistor
+   The ramp input was a capacitor moved by charge pulses from a behavioural
+   source. It is now the ramp's own cap_cmim and wire, fed through 100 kohm
+   from a level source and three pulse sources in series. The time constant
+   of about 115 ns keeps the kickback through a decision, and each move is
+   checked against the last one to correct that time constant. A single move
+   missed the test level by up to 2 mV, so a short trim pulse follows it.
+
+Column still settling at the test edge
+   After the trim the column kept settling from the previous decision's
+   kickback, and the timed overdrives came out 2.3 % off 1 mV. The trim now
+   extrapolates the column over its last nanosecond, which brings both within
+   2 %, and a run whose overdrive is off by more than 5 % prints no figures.
+
+sa_resolve CPU
+   The third stop of every trial and the pulse edges took the run from about
+   30 to 39 s on a loaded machine. The shifted runs, which time nothing, now
+   run at 100 ps (their trip points moved by under 1 uV), and trtol is 7
+   (trip points unchanged, resolve_ns within 0.1 %).
 
 Digital nodes frozen after the first transient
    In ngspice 45 the XSPICE nodes of a test comparator stopped changing in
@@ -114,8 +199,22 @@ Ramp
 Sink not matched to its bias replica
    The first ramp sink was a single 1u/4u device under a 2u/2u cascode, while
    the bank's vbn branch is two 1u/8u units under two 2u/2u cascodes. The sink
-   then drew 0.28 to 0.37 uA instead of 0.4 uA. The sink is now an exact copy of
-   that branch.
+   then drew 0.28 to 0.37 uA instead of 0.4 uA. The sink was made an exact copy
+   of that branch, and now mirrors the reference diode itself.
+
+Step centred between the passive corners
+   cap_cmim moves 10 % each way, so the step spans about 1.25 times between
+   slow_cold and fast_hot before mismatch. With 26 um the lowest of 40 seeds
+   at slow_cold was 3.41 mV and the highest at fast_hot was expected near
+   4.5 mV, so the capacitor is 25.7 um to leave more than 0.5 mV to each limit.
+
+Cascode budget cannot be a goal
+   A [[goal]] reads only the figures that signoff's own checks report, such as
+   the rows' worst values, and not the figures a bench prints. The ramp post
+   script therefore fails a run without mismatch whose cascode margin is
+   under 30 mV. A mismatch sample also moves the cell's level, and with it the
+   bottom of the range, so its margins are printed only (24.7 mV in the worst
+   of 40 seeds at slow_cold).
 
 Logic and co-simulation
 -----------------------

@@ -12,30 +12,30 @@ C {opin.sym} -500 -780 0 0 {name=p5 lab=vbamp}
 C {opin.sym} -500 -750 0 0 {name=p6 lab=vbn}
 C {opin.sym} -500 -720 0 0 {name=p7 lab=vcn}
 T {reference input, level-shifted cascoded diode} -300 -1060 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -900 0 0 {name=MRC l=4u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -900 0 0 {name=MRC l=4u w=4u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} -180 -930 0 1 {name=l8 lab=iref}
 C {lab_pin.sym} -220 -900 0 0 {name=l9 lab=vcn}
 C {lab_pin.sym} -180 -870 0 1 {name=l10 lab=nref}
 C {lab_pin.sym} -180 -900 0 1 {name=l11 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -780 0 0 {name=MRB l=12u w=6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -780 0 0 {name=MRB l=12u w=6u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} -180 -810 0 1 {name=l12 lab=nref}
 C {lab_pin.sym} -220 -780 0 0 {name=l13 lab=vbn}
 C {lab_pin.sym} -180 -750 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} -180 -780 0 1 {name=l15 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -40 -900 0 0 {name=MRS l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -40 -900 0 0 {name=MRS l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} -20 -930 0 1 {name=l16 lab=iref}
 C {lab_pin.sym} -60 -900 0 0 {name=l17 lab=iref}
 C {lab_pin.sym} -20 -870 0 1 {name=l18 lab=vbn}
 C {lab_pin.sym} -20 -900 0 1 {name=l19 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -40 -780 0 0 {name=MRD l=12u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -40 -780 0 0 {name=MRD l=12u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} -20 -810 0 1 {name=l20 lab=vbn}
 C {lab_pin.sym} -60 -780 0 0 {name=l21 lab=vbn}
 C {lab_pin.sym} -20 -750 0 1 {name=l22 lab=vss}
@@ -45,9 +45,9 @@ Every mirror uses whole units, because a width
 ratio in weak inversion shows up as a current error.
 MRS lifts iref one Vgs above vbn, so MRC stays
 saturated. A plain cascoded diode cannot do that at
-105 C, where vbn is only 0.2 V. MRD is a fifth unit
-that carries MRS's current, so four units of MRB
-carry 0.8 uA.} -300 -700 0 0 0.2 0.2 {}
+105 C, where vbn is only 0.1 V. MRD only carries
+MRS's current, 4 to 12 nA, which keeps its own
+drain voltage from moving the five units' share.} -300 -700 0 0 0.2 0.2 {}
 T {mirror to the PMOS diode, 0.4 uA} 100 -1060 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -900 0 0 {name=MOC l=4u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
