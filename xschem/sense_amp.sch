@@ -125,13 +125,14 @@ C {lab_pin.sym} -200 -460 0 0 {name=l64 lab=inm}
 C {lab_pin.sym} -160 -430 0 1 {name=l65 lab=dm}
 C {lab_pin.sym} -160 -460 0 1 {name=l66 lab=vdd}
 T {The tail source is weakly inverted, so its vdsat
-is near 4 kT/q and it stays saturated up to the
-highest cell at slow_cold. A switch unit is the
-narrowest device, which keeps its drop at 2 mV and
-its kick on the tail small.
-MINP and MINM run near weak inversion to close
-the stack. 1 um keeps the kickback on the
-ramp under 1 mV.} -300 -380 0 0 0.2 0.2 {}
+is near its floor of about 4 kT/q. At slow_cold
+it stays saturated at the nominal level and drops
+below vdsat toward the highest cell. A switch unit
+is the narrowest device, which keeps its drop at
+2 mV and its kick on the tail small.
+MINP and MINM run near weak inversion to save
+headroom. 1 um keeps the kickback on the ramp
+under 1 mV at fast_hot.} -300 -380 0 0 0.2 0.2 {}
 T {latch} 100 -820 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 -720 0 0 {name=MLP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
