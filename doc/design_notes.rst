@@ -44,8 +44,9 @@ Cascode gate tracking
    cascode, so its length and current were traded until every listed corner
    and crossing sat within 30 to 50 mV. The window is narrow: at the bottom of
    the cells' range the sink has 74 mV for its two margins at ff, 1.08 V,
-   105 C, and 0.565u/9u at 0.3 uA leaves 30.4 mV to its cascode and 30.4 mV to
-   the bottom at fs, 1.08 V, -40 C.
+   105 C, and 0.54u/9u at 0.3 uA leaves 34.4 mV to its cascode there, 32.6 mV to
+   its bottom at fs, 1.08 V, -40 C and 30.9 mV at ff, 1.08 V, -40 C (ramp
+   bench). A 0.565u diode left the bottom 29.9 mV at fs, 1.08 V, -40 C.
 
 Sink current mismatch
    With 1u/8u units the sink current had a sigma of 2.1 % at slow_cold over 40
@@ -115,9 +116,9 @@ Stack at the highest cell
    and the tail's vdsat need about 1.10 V with a 1u/0.2u pair at 3.5 uA a
    side. A wider pair would close it but kicks the ramp past 1 mV (1.2u gave
    1.09 mV at fast_hot), and less tail current slows the decision past the
-   budget (15 units gave 3.37 ns at 0.40 V). The tail keeps about 5 mV above
-   vdsat at the nominal level and falls 20 mV below it at the highest cell,
-   where the decision still takes 3.0 ns.
+   budget (15 units gave 3.37 ns at 0.40 V even with a 1.2u pair). The tail
+   keeps 5.5 mV above vdsat at the nominal level and falls 17.8 mV below it at
+   the highest of 40 seeds (0.40 V), where the decision takes 3.27 ns.
 
 Larger input pair kicked the column
    An input pair of 4u/0.26u kicked the column by about 6 mV. It went back to
@@ -132,7 +133,8 @@ Charge injection from the resets
 Trip-point slope with mismatch (open)
    Without mismatch the trip point follows the level within 0.12 %, but with
    the amplifier's own mismatch the slope has a sigma of about 1 % at
-   slow_cold. The latch engages only once dp nears |Vtp| + Vtn, about 0.95 V at
+   slow_cold (1.1 % over 40 seeds). The latch engages only once dp nears
+   |Vtp| + Vtn, about 0.95 V at
    slow_cold, and by then the pair has left saturation at a point set by the
    level, so the gain that refers the latch offset to the input changes by
    about 25 % per 100 mV. A saturated tail did not change this: 10 mV put on
@@ -174,7 +176,8 @@ sa_resolve CPU
    The third stop of every trial and the pulse edges took the run from about
    30 to 39 s on a loaded machine. The shifted runs, which time nothing, now
    run at 100 ps (their trip points moved by under 1 uV), and trtol is 7
-   (trip points unchanged, resolve_ns within 0.1 %).
+   (trip points unchanged, resolve_ns within 0.1 %). A run takes 23 to 26 s
+   on the same machine.
 
 Digital nodes frozen after the first transient
    In ngspice 45 the XSPICE nodes of a test comparator stopped changing in
@@ -203,17 +206,18 @@ Sink not matched to its bias replica
    of that branch, and now mirrors the reference diode itself.
 
 Step centred between the passive corners
-   cap_cmim moves 10 % each way, so the step spans about 1.25 times between
-   slow_cold and fast_hot before mismatch. With 26 um the lowest of 40 seeds
-   at slow_cold was 3.41 mV and the highest at fast_hot was expected near
-   4.5 mV, so the capacitor is 25.7 um to leave more than 0.5 mV to each limit.
+   cap_cmim moves 10 % each way, so the step spans about 1.22 times between
+   slow_cold and fast_hot before mismatch. With 26 um the step was 3.43 mV at
+   slow_cold without mismatch, and the lowest of 40 seeds came within 0.1 mV of
+   3.3 mV. The capacitor is now 25.7 um, and 40 seeds span 3.46 to 3.62 mV at
+   slow_cold and 4.25 to 4.37 mV at fast_hot.
 
 Cascode budget cannot be a goal
    A [[goal]] reads only the figures that signoff's own checks report, such as
    the rows' worst values, and not the figures a bench prints. The ramp post
    script therefore fails a run without mismatch whose cascode margin is
    under 30 mV. A mismatch sample also moves the cell's level, and with it the
-   bottom of the range, so its margins are printed only (24.7 mV in the worst
+   bottom of the range, so its margins are printed only (21.3 mV in the worst
    of 40 seeds at slow_cold).
 
 Logic and co-simulation

@@ -168,19 +168,21 @@ by three in parallel, so W/L matches one load and its
 threshold mismatch, common to the whole column, is a third.
 MDS matches the follower bias device.} 660 -580 0 0 0.2 0.2 {}
 T {cascode gate} 1520 -1000 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -900 0 0 {name=MDC l=9u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -900 0 0 {name=MDC l=9u w=0.54u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.187p ad=0.187p ps=1.78u pd=1.78u}
+as=0.1836p ad=0.1836p ps=1.76u pd=1.76u}
 C {lab_pin.sym} 1620 -930 0 1 {name=l88 lab=vcn}
 C {lab_pin.sym} 1580 -900 0 0 {name=l89 lab=vcn}
 C {lab_pin.sym} 1620 -870 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 1620 -900 0 1 {name=l91 lab=vss}
-T {0.55u/9u at 0.3 uA puts every unit bottom 30 to
+T {0.54u/9u at 0.3 uA puts every unit bottom 30 to
 60 mV above its vdsat at every corner and crossing.
 It tracks the weakly inverted cascode better than a
 narrower diode, whose vcn rises too fast with
 temperature. The ramp sink's cascode keeps 30 mV
-down to the lowest cell at ff, 1.08 V, 105 C.} 1520 -820 0 0 0.2 0.2 {}
+at the bottom of the cells' range at ff, 1.08 V,
+105 C. At ss, sf and fs, 1.08 V, 105 C the range
+ends below the 0.34 V that a cascoded sink needs.} 1520 -820 0 0 0.2 0.2 {}
 T {wire loads to the array and the ramp, estimates} 100 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 200 -450 0 0 {name=CPA model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 200 -480 0 1 {name=l92 lab=vbamp}
