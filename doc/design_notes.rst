@@ -217,7 +217,7 @@ Cascode budget cannot be a goal
    the rows' worst values, and not the figures a bench prints. The ramp post
    script therefore fails a run without mismatch whose cascode margin is
    under 30 mV. A mismatch sample also moves the cell's level, and with it the
-   bottom of the range, so its margins are printed only (21.3 mV in the worst
+   bottom of the range, so its margins are printed only (19.9 mV in the worst
    of 40 seeds at slow_cold).
 
 Logic and co-simulation
