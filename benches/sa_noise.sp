@@ -7,7 +7,8 @@
 * holds its integration phase: with clk high its latch settles and the input pair turns off. Its input
 * pair decides the noise while it integrates on dp and dm, and the latch adds little once that signal
 * is amplified, so this bench biases copies of the pair, the tail source and the tail reference, with the
-* amplifier's own sizes and its bias from the bank, and holds the drains at the middle of their swing.
+* amplifier's own sizes and its bias from the bank, and holds the drains at a third of the supply, inside
+* the swing that they make while the pair is saturated.
 
 vdd vdd 0 {vdd}
 xiref vdd iref iref_source
@@ -46,8 +47,8 @@ op
 let pair_ua = i(vdp)*1e6
 echo "pair_ua = $&pair_ua"
 * The pair integrates for about 2 ns before the latch regenerates, which gives a noise bandwidth of
-* 1/(2 x 2 ns) = 250 MHz. Below 100 kHz the noise is common to both counts of a pair, 5 us apart,
-* and cancels with the offset.
+* 1/(2 x 2 ns) = 250 MHz. Noise below 100 kHz changes little between the two counts of a pair, about
+* 5 us apart, and cancels with the offset.
 noise v(out) vinp dec 40 100k 250meg
 let noise_estimate_uv = 1e6*inoise_total
 echo "noise_estimate_uv = $&noise_estimate_uv"

@@ -11,7 +11,8 @@ save vdd vddcell clk dec inp col i(vsa)
 * At each stop vlevel is set to the level wanted and the next pulse gets the height that brings inp
 * there: vmove before the 50 mV decision, vback and then vtrim before the test decision.
 * An exact 'stop when time =' was seen to be skipped now and then, so every stop is a 'time >' one
-* and a run that misses one gives no figures.
+* and a run that misses one gives no figures. A failed meas keeps its last value, so every measure is
+* preset to 1e9, and one that keeps it leaves the run without figures.
 
 * state kept across runs, in the const plot, since every transient opens a new plot
 let period = 20n
@@ -40,8 +41,6 @@ let stored = 1
 let presign = 1
 let target = 0
 let goal = 0
-let col_now = 0
-let inp_now = 0
 let inp_start = 0
 let height = 0
 let width = 0
@@ -174,7 +173,11 @@ while const.run < const.runs
 
     * The move just made calibrates the drive's time constant.
     let tmp = const.t0 + 0.9n
+    let vafter = 1e9
     meas tran vafter find v(inp) at=$&tmp
+    if (vafter > 1e8)
+      let const.valid = 0
+    end
     let tmp = vafter - const.inp_start
     let tmp2 = const.goal + const.height - const.inp_start
     if (abs(tmp) > 2m) & (abs(tmp2) > abs(tmp))
@@ -187,8 +190,13 @@ while const.run < const.runs
     if (const.run = 0) & (const.trial = const.ntrials - 1)
       let tmp = const.t0 - 3.8n
       let tmp2 = const.t0 + 0.9n
+      let holdmin = 1e9
+      let holdmax = 1e9
       meas tran holdmin min v(dec) from=$&tmp to=$&tmp2
       meas tran holdmax max v(dec) from=$&tmp to=$&tmp2
+      if (holdmin > 1e8) | (holdmax > 1e8)
+        let const.valid = 0
+      end
       if const.stored
         let tmp = const.supply - holdmin
       else
@@ -219,7 +227,11 @@ while const.run < const.runs
     end
 
     let tmp = const.t0 + 9.0n
+    let vafter = 1e9
     meas tran vafter find v(inp) at=$&tmp
+    if (vafter > 1e8)
+      let const.valid = 0
+    end
     let tmp = vafter - const.inp_start
     let tmp2 = const.goal + const.height - const.inp_start
     if (abs(tmp) > 2m) & (abs(tmp2) > abs(tmp))
@@ -232,7 +244,11 @@ while const.run < const.runs
     let tmp = v(inp)[length(v(inp))-1]
     let const.inp_start = tmp
     let tmp = const.t0 + 8.1n
+    let cearly = 1e9
     meas tran cearly find v(col) at=$&tmp
+    if (cearly > 1e8)
+      let const.valid = 0
+    end
     let tmp = v(col)[length(v(col))-1]
     let const.goal = tmp + (tmp - cearly)*1.8 + const.target
     let const.width = const.trim_width + const.edge
@@ -278,8 +294,13 @@ while const.run < const.runs
 
     * read the test decision and the input just before its clock edge
     let tmp = const.t0 + 10.9n
+    let vtest = 1e9
+    let ctest = 1e9
     meas tran vtest find v(inp) at=$&tmp
     meas tran ctest find v(col) at=$&tmp
+    if (vtest > 1e8) | (ctest > 1e8)
+      let const.valid = 0
+    end
     let tmp = vtest - ctest
     let const.x = tmp
     let tmp = ctest
@@ -292,8 +313,13 @@ while const.run < const.runs
     * dec held after the pre-decision
     let tmp = const.t0 + 6.2n
     let tmp2 = const.t0 + 10.9n
+    let holdmin = 1e9
+    let holdmax = 1e9
     meas tran holdmin min v(dec) from=$&tmp to=$&tmp2
     meas tran holdmax max v(dec) from=$&tmp to=$&tmp2
+    if (holdmin > 1e8) | (holdmax > 1e8)
+      let const.valid = 0
+    end
     if const.presign > 0
       let tmp = const.supply - holdmin
     else
@@ -318,8 +344,13 @@ while const.run < const.runs
         let const.valid = 0
       end
       let tmp = const.t0 + 10.5n
+      let kramp = 1e9
+      let kcol = 1e9
       meas tran kramp find v(inp) when v(dec)=$&const.vhalf cross=1 from=$&tmp
       meas tran kcol find v(col) when v(dec)=$&const.vhalf cross=1 from=$&tmp
+      if (kramp > 1e8) | (kcol > 1e8)
+        let const.valid = 0
+      end
       let tmp = kramp - vtest
       if abs(tmp) > abs(const.kick_ramp)
         let const.kick_ramp = tmp
@@ -366,8 +397,13 @@ while const.run < const.runs
     resume
     let tmp = const.t0 + 16.2n
     let tmp2 = const.t0 + 20.9n
+    let holdmin = 1e9
+    let holdmax = 1e9
     meas tran holdmin min v(dec) from=$&tmp to=$&tmp2
     meas tran holdmax max v(dec) from=$&tmp to=$&tmp2
+    if (holdmin > 1e8) | (holdmax > 1e8)
+      let const.valid = 0
+    end
     if const.stored
       let tmp = const.supply - holdmin
     else
@@ -377,7 +413,11 @@ while const.run < const.runs
       let const.droop = tmp
     end
     let tmp = const.t0 + 21n
+    let isupply = 1e9
     meas tran isupply avg i(vsa) from=1n to=$&tmp
+    if (isupply > 1e8)
+      let const.valid = 0
+    end
     let const.power = -isupply*const.supply
   end
 
