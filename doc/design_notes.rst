@@ -325,7 +325,7 @@ Column run timed out in CI
    the machine busy, a slow_cold run that takes 5.5 CPU-minutes alone did not
    finish in 8 minutes of wall time, and the conversion row could not be
    judged. The time-out is now 20 minutes; the bench's own CPU is unchanged and
-   stays listed as over the plan.
+   stays listed as over its 5-minute line.
 
 Logic inside ngspice runs once a session
    The Icarus image behind d_cosim runs once in an ngspice process: an op

@@ -60,7 +60,7 @@ for {set index 0} {$index < [llength $rows]} {incr index $stride} {
 }
 set data [write_data column.dat $picked]
 gnuplot column_conversion "
-set title 'End-to-end conversion of one pair (column bench, typ, mismatch seed 1, schematic)'
+set title 'End-to-end conversion of one pair (column bench, typ, mismatch seed 1, extracted array)'
 set xlabel 'time (us)'
 set ylabel 'V'
 set key bottom left
@@ -124,7 +124,7 @@ foreach mode {event readout} {
 }
 lassign $curves event readout
 gnuplot amp_loop "
-set title 'Cell amplifier loop gain (amp_loop, typ, schematic)'
+set title 'Cell amplifier loop gain (amp_loop, typ, extracted array)'
 set logscale x
 set xlabel 'frequency (Hz)'
 set ylabel 'loop gain (dB)'
