@@ -9,10 +9,15 @@ the same ramp and the same sense amplifier, the first counted up and the second
 down, so the comparator offset, the ramp start level and the decision latency
 cancel, and the ramp slope only scales the residue.
 
-Every figure on this page comes from the schematic (leaf cells netlisted from
-xschem, estimated wire loads, no layout yet) and names the run that made it.
-"signoff sim BENCH at CORNER" means ``signoff sim signoff/potresidue.toml BENCH
---corner CORNER`` on the netlists of this release. Nothing is trimmed.
+Every figure on this page names the run that made it and the netlist it ran
+on. "Extracted" means the 16-cell array as drawn in Magic and extracted by the
+sign-off, with the bias bank, ramp and sense amplifier as schematics (xschem
+leaf cells with junction areas and estimated wire loads). The array's own
+configuration (signoff/column_array.toml) extracts it with resistance, the
+column's (signoff/potresidue.toml) with capacitance only. "Schematic" means
+that no drawn block is in the run. "signoff sim BENCH at CORNER" stands for
+``signoff sim signoff/potresidue.toml BENCH --corner CORNER`` on this release.
+Nothing is trimmed.
 
 Ports
 -----
@@ -31,7 +36,8 @@ Ports
      - photoreceptor output into every cell's source follower
    * - iref
      - input
-     - reference current, 1 uA nominal, into the bias bank
+     - reference current, 1 uA nominal, into the bias bank. Every bias of the
+       column comes from it
    * - clk
      - input
      - 100 MHz clock; the sense amplifier evaluates while it is high
@@ -81,15 +87,25 @@ is the amplifier's own reset level with no charge injection in it.
      - residue = N_A - N_B, key_bit its sign, overflow and masked registered
 
 Since N = (V_start - V)/step + latency in both counts, the residue is
-(V_B - V_A)/step. For example, on the first mismatch seed at typical the
-column bench chose pair 6 with V_B - V_A = -45.48 mV, counted N_A = 192 and
-N_B = 204 and gave a residue of -12 against an ideal -12.12 at its 3.751 mV
-step.
+(V_B - V_A)/step. For example, ``make column`` with its defaults (typ, pair 3,
+mismatch seed 1, extracted array) counted N_A = 183 and N_B = 173, a residue of
+10 counts, against V_B - V_A = 42.267 mV, which is 10.855 counts at the
+3.8936 mV step of the same run. A pair takes about 4.7 us at typical.
 
-.. image:: plots/column_conversion.png
+.. figure:: plots/column_conversion.png
+
+   One conversion at typical (column bench, mismatch seed 1, extracted array):
+   the ramp falls from vdd past cell A's level, is precharged again, and falls
+   past cell B's. dec is drawn scaled.
 
 Characteristics
 ---------------
+
+Most figures below come from ``signoff run`` of both configurations on this
+release, as CI runs them. The last column names the bench, or the other run
+where a figure comes from one. typ is tt, 1.2 V and 27 C, slow_cold is ss,
+1.08 V and -40 C with wcs passives, and fast_hot is ff, 1.32 V and 105 C with
+bcs passives.
 
 .. list-table::
    :header-rows: 1
@@ -99,75 +115,435 @@ Characteristics
      - slow_cold
      - fast_hot
      - Limit
-     - Run
+     - Run and netlist
    * - reset level, no mismatch (mV)
-     - 483.5
-     - 341.6
-     - 642.9
-     -
-     - signoff sim array_dc
+     - 485.6
+     - 342.7
+     - 648.0
+     - window vdd - 0.88 V to vdd - 0.50 V
+     - array_dc, column's configuration, extracted (capacitance)
    * - largest pair offset, no mismatch (mV)
-     - 3.7e-7
-     - 1.9e-7
-     - 7.4e-7
+     - 0.031
+     - 0.028
+     - 0.033
      - at most 4
-     - signoff sim array_dc
+     - ``signoff run signoff/column_array.toml``, extracted (resistance)
+   * - largest pair offset, no mismatch (mV)
+     - 4.9e-7
+     - 3.2e-7
+     - 5.1e-7
+     - at most 4
+     - array_dc, extracted (capacitance only, ideal rails)
    * - pair difference sigma, 200 seeds (mV)
-     - 36.4
+     - 33.1
      -
      -
      - 20 to 60
-     - signoff sim pair_dc at typ
-   * - ramp step over the cells' range (mV)
-     - 3.944
-     - 3.544
-     - 4.511
+     - pair_dc at typ, schematic
+   * - ramp step over the cells' range, no mismatch (mV)
+     - 3.898
+     - 3.549
+     - 4.319
      - 2.8 to 5.2
-     - signoff sim ramp
+     - ramp, schematic
+   * - ramp step, 40 seeds with the sink's mismatch (mV)
+     -
+     - 3.460 to 3.618
+     - 4.249 to 4.372
+     - 2.8 to 5.2
+     - make sweeps, schematic
    * - step variation over the cells' range (%)
-     - 0.13
+     - 0.14
      - 0.14
      - 0.10
      - budget 0.5
-     - signoff sim ramp
+     - ramp, schematic
+   * - worst cascode margin, vds - vdsat (mV)
+     - 44.6
+     - 41.9
+     - 46.8
+     - budget 30
+     - ramp, schematic
    * - phase margin, worse loop (deg)
-     - 98.1
-     - 98.6
+     - 98.0
+     - 98.5
      - 97.9
      - at least 60
-     - signoff sim amp_loop
+     - amp_loop, extracted (capacitance)
+   * - column time constant (ns)
+     - 107
+     - 106
+     - 108
+     -
+     - amp_loop, extracted (capacitance)
    * - flipped pairs of 12 mV or more, 4 seeds
      - 0
      - 0
      - 0
      - 0
-     - signoff sim sign_kept
+     - sign_kept, extracted (capacitance)
+   * - pairs of 12 mV or more checked, 4 seeds
+     - 5 to 7
+     - 5 to 7
+     - 5 to 7
+     - at least 3 a seed
+     - sign_kept, extracted (capacitance)
    * - count error, 2 seeds (counts)
-     - 0.12, 0.34
-     - 0.38, 0.28
-     - 0.59, 0.14
+     - 0.024, 0.023
+     - 0.093, 0.080
+     - 0.463, 0.155
      - 1 at typ, 2 at every corner
-     - signoff sim column
-   * - analog power, no mismatch (uW)
-     - 45.1
-     - 36.8
-     - 55.2
+     - column, extracted (capacitance)
+   * - analog power (uW)
+     - 42.9
+     - 35.2
+     - 52.7
      - 80 at typ
-     - signoff sim column
+     - column without mismatch (``--samples 0`` at slow_cold and fast_hot), extracted (capacitance)
    * - decision time at 1 mV past the trip point (ns)
-     - 1.82
-     - 2.24 to 3.48
-     - 1.82
+     - 2.12
+     - 2.59 to 3.27
+     - 2.31
      - 4 at slow_cold, 40 seeds
-     - signoff sim sa_resolve (40 seeds at slow_cold, no mismatch elsewhere)
+     - sa_resolve, schematic (40 seeds at slow_cold, no mismatch elsewhere)
+   * - overdrive of the timed decisions (mV)
+     -
+     - 0.999 to 1.017
+     -
+     - 1 mV within 5 %
+     - sa_resolve, 40 seeds, schematic
+   * - tail margin, vds - vdsat (mV)
+     - 19.7
+     - -17.8 to 33.3
+     - 38.3
+     - printed
+     - sa_resolve, schematic
+   * - trip-point slope (%)
+     - -0.10
+     - -2.58 to 2.63, sigma 1.11
+     - -0.10
+     - budget 0.3
+     - sa_resolve, schematic
+   * - kickback at the decision, ramp / column (mV)
+     - 0.87 / 1.57
+     - 0.70 to 0.79 / 1.23 to 1.42
+     - 0.94 / 1.70
+     - 1 / 2
+     - sa_resolve, schematic
+   * - sense amplifier power, clocked (uW)
+     - 8.8
+     - 6.4 to 6.8
+     - 13.9
+     -
+     - sa_resolve, schematic
 
-.. image:: plots/pair_sigma.png
+array_offset on the capacitance-only extraction only shows that the bench
+works, since the rails are ideal there and translated cells give equal levels.
+The figure that counts is the array's own configuration, extracted with the
+rails' resistance. sa_resolve at typ and fast_hot is ``signoff sim
+signoff/potresidue.toml sa_resolve --corner typ,fast_hot --samples 0``.
 
-.. image:: plots/ramp_step.png
+.. figure:: plots/pair_sigma.png
 
-.. image:: plots/amp_loop.png
+   Pair reset-level difference over the 200 mismatch seeds of pair_dc at
+   typical (schematic cells).
 
-The plots are drawn by ``make plots`` from fresh runs at typical.
+.. figure:: plots/ramp_step.png
+
+   Ramp fall in one clock period against the ramp's level (ramp bench, typ,
+   no mismatch, schematic). The grey band is the cells' range, the nominal
+   level plus or minus 2.5 sigma.
+
+.. figure:: plots/amp_loop.png
+
+   Loop gain of the cell amplifier in event mode and in readout (amp_loop,
+   typ, extracted array with the real sense amplifier on the column).
+
+The plots are drawn by ``make plots`` from fresh ``signoff sim`` runs at
+typical.
+
+Decision noise
+--------------
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so every noise figure here is a .noise estimate, and none of them
+is judged by a row. The comparator's is taken at the input of a copy of its
+input pair and tail, biased as in evaluation, over its decision band (100 kHz
+to 250 MHz). The cell's is the cell in reset on the loaded column (the 14 idle
+cells and the 0.5 pF input capacitor), integrated from 1 Hz. The ramp's is the
+sink's noise current, with the bias bank's, integrated on the ramp capacitor
+over the time the ramp takes to reach the cell's level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - .noise estimate (uV rms)
+     - typ
+     - slow_cold
+     - fast_hot
+     - Run
+   * - comparator, input-referred, 100 kHz to 250 MHz
+     - 516
+     - 444
+     - 593
+     - sa_noise
+   * - cell in reset on the loaded column, from 1 Hz
+     - 483
+     - 415
+     - 543
+     - cell_noise
+   * - ramp sink and bank, per crossing
+     - 358
+     - 345
+     - 365
+     - ramp_noise
+   * - the three together (root sum of squares)
+     - 792
+     - 699
+     - 883
+     -
+
+Together these come to about 0.79 mV at typical and 0.88 mV at fast_hot,
+against a budget of 0.7 mV for all three (a step is about 4 mV). The
+comparator and the cell reach that budget alone. The ramp's share fell from
+820 to 358 uV at typical when the bias bank was reworked with larger units,
+close to the 304 uV that the first bank gave with vbn and vcn held by a large
+capacitor in a trial deck. The model will take these estimates and carry their
+cost into the key statistics. The runs are ``signoff sim
+signoff/potresidue.toml sa_noise cell_noise ramp_noise --corner
+typ,slow_cold,fast_hot``, which CI does not make, since no row uses them.
+
+Crossings
+---------
+
+Each block's shortest bench was run at the crossings of the supply and
+temperature ranges and of passives against transistors, with two mismatch
+seeds and once without, by ``make crossings`` (the runs and everything they
+printed are in sweeps/crossings_results.txt). Every row was met and no block
+stopped working. The commands are ``signoff sim sweeps/crossings.toml BENCH
+--corner CROSSING --samples 2``, on the extracted array (capacitance only)
+and schematic bank, ramp and sense amplifier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Level (mV)
+     - array_offset (mV)
+     - Step (mV)
+     - Cascode margin (mV)
+     - Phase margin (deg)
+     - sa_resolve, 2 seeds (ns)
+     - Tail margin (mV)
+   * - ff, 1.08 V, 105 C
+     - 428.5
+     - 3.6e-7
+     - 4.298
+     - 34.4
+     - 98.8
+     - 2.13 to 2.30
+     - -1.5 to 1.9
+   * - ss, 1.32 V, -40 C
+     - 562.7
+     - 3.9e-7
+     - 3.565
+     - 47.3
+     - 97.8
+     - 2.35 to 2.54
+     - 21.0 to 22.2
+   * - sf, 1.08 V, -40 C
+     - 416.2
+     - 3.6e-7
+     - 3.899
+     - 40.7
+     - 98.8
+     - 2.41 to 2.61
+     - 1.8 to 2.5
+   * - fs, 1.08 V, -40 C
+     - 363.6
+     - 2.8e-7
+     - 3.882
+     - 32.6
+     - 97.7
+     - 2.29 to 2.44
+     - 1.0 to 1.6
+   * - sf, 1.32 V, 105 C
+     - 623.2
+     - 4.1e-7
+     - 3.910
+     - 59.6
+     - 98.8
+     - 2.42 to 2.58
+     - 20.9 to 26.8
+   * - fs, 1.32 V, 105 C
+     - 565.0
+     - 5.6e-7
+     - 3.900
+     - 50.9
+     - 97.9
+     - 2.21 to 2.33
+     - 19.6 to 25.9
+   * - ss, bcs passives, 1.08 V, -40 C
+     - 342.7
+     - 3.2e-7
+     - 4.323
+     - 41.8
+     - 98.4
+     - 2.75 to 2.90
+     - -2.1 to -1.7
+   * - ff, wcs passives, 1.32 V, 105 C
+     - 648.0
+     - 5.1e-7
+     - 3.544
+     - 47.0
+     - 98.0
+     - 2.42 to 2.56
+     - 25.6 to 33.1
+
+Level is the cells' nominal reset level, and the cascode margin is the worst
+vds - vdsat of the sink, the bank and the tail reference at the bottom of the
+cells' range, both from the ramp bench without mismatch. The tail margin is
+the sense amplifier's tail source at the driving cell's level in the two
+seeds. array_offset here is on the capacitance-only extraction.
+
+Beyond this set, the ramp bench was also run at ss, sf and fs at 1.08 V and
+105 C in a trial configuration. There the bottom of the cells' range sits at
+0.26 to 0.34 V, below the 0.34 V that a cascoded sink needs for 30 mV on both
+of its devices, and the sink's cascode reads -73.8, +0.4 and -45.9 mV. The
+step stays within its row (it varies by 1.95 % and 0.87 % over the range at
+ss and fs, against the 0.5 % budget), so these corners cost linearity, not a
+row.
+
+Mismatch sweeps
+---------------
+
+``make sweeps`` runs the longer mismatch sweeps outside CI and keeps every run
+in sweeps/sweeps_results.txt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - Result
+     - Command
+   * - ramp step, 40 seeds, slow_cold (schematic)
+     - 3.460 to 3.618 mV, 3.549 mV without mismatch
+     - ``signoff sim sweeps/mismatch.toml ramp --corner slow_cold --samples 40``
+   * - ramp step, 40 seeds, fast_hot (schematic)
+     - 4.249 to 4.372 mV, 4.319 mV without mismatch
+     - ``signoff sim sweeps/mismatch.toml ramp --corner fast_hot --samples 40``
+   * - column, 20 seeds, typ (extracted)
+     - count error 0.023 to 0.744 counts, every conversion without overflow
+     - ``signoff sim signoff/potresidue.toml column --corner typ --samples 20``
+   * - column, IREF 1.00 to 1.05 in 1 % steps, seeds 1 and 2, typ (extracted)
+     - count error at most 0.713 counts, analog power 42.9 to 44.5 uW
+     - ``signoff sim signoff/potresidue.toml column --corner typ --samples 2
+       --at iref_scale=1.00,1.01,1.02,1.03,1.04,1.05``
+   * - sense amplifier at nominal + 4.5 sigma (454.5 mV), slow_cold (schematic)
+     - 3.60 ns, inside the 5 ns clock-high half, so no count is lost
+     - ``signoff sim sweeps/sa_high.toml sa_high --corner slow_cold``
+
+The ramp's 40-seed sweep carries the sink's own mismatch (sweeps/mismatch.toml
+adds the 40-sample row that the sign-off's ramp_step row, judged without
+mismatch, does not have). Both corners keep at least 0.16 mV to the 3.3 and
+4.7 mV that leave 0.5 mV to each limit of the row.
+
+Layout
+------
+
+The array is drawn by one Magic Tcl script (layout/column_array.tcl) on the
+kit's Magic technology, with its devices from the kit's generators. The 16
+cells and a dummy cell at each end are placed by translation in one
+orientation, so each active cell has the same neighbours and the two cells of
+a pair differ only by mismatch. The dummies have their supply landings on vss,
+their select open, their reset closed and their load device on, so every node
+of theirs sits at 0 V and they draw no current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - array size
+     - 14.03 x 184.6 um (2590 um2, with the end regions)
+   * - cell pitch
+     - 9.6 um along the column, cell 14 um wide
+   * - vdd, vss rails
+     - metal2, 1.6 um, fed at both ends from TopMetal2 lines (5.0 and 4.2 um)
+       that carry the ports
+   * - vbsf, vbamp rails
+     - metal2, 1.0 um, fed at both ends from 1.0 um metal4 lines
+   * - vp, col
+     - metal2, 0.5 um
+   * - substrate ties
+     - a tie strip in every cell, strapped to vss, and a tie row beyond each
+       dummy
+
+``make layout`` draws the array, and runs the sign-off's DRC, LVS and
+extraction on it. In its own configuration (signoff/column_array.toml) the
+array is extracted with resistance and capacitance and array_offset is judged
+on that netlist at the three corners. ``make rail-check`` shows that the
+extraction sees the rails: the array with vdd fed from one end only and about
+200 ohm of metal1 in its rail between cells 0 and 1 (274 ohm as extracted)
+moves array_offset at typ from 0.031 to 6.32 mV. The planted layout fault
+(tests/faults/tie_strip_unstrapped.patch) leaves out the vias that strap each
+cell's tie strip to vss, which DRC and LVS pass. The extraction then carries
+the cells' NMOS current through the substrate, and array_offset reads 8.4 to
+10.2 mV. A far-end feed left out is no such fault: it moves array_offset by
+only 0.047 mV, because the rails are wide.
+
+.. figure:: plots/column_array.png
+
+   The drawn array (top, 16 cells between two dummies) and its lower end
+   (bottom), from the GDS by ``make layout-plot``.
+
+Budgets
+-------
+
+Besides the specification's rows, the column is designed to these budgets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget
+     - Target
+     - This release
+   * - nominal reset level at slow_cold
+     - 0.30 to 0.36 V
+     - 0.343 V
+   * - highest level at fast_hot (nominal + 2.5 sigma)
+     - at most vdd - 0.50 V
+     - about 0.71 V against 0.82 V
+   * - sense amplifier decision at the highest level (nominal + 2.5 sigma), slow_cold
+     - 3.5 ns
+     - 3.27 ns worst of 40 seeds
+   * - trip-point slope d(trip point)/d(level)
+     - at most 0.3 % at every corner
+     - 0.10 to 0.11 % without mismatch, sigma 1.11 % over 40 seeds (open)
+   * - kickback at the decision instant
+     - ramp 1 mV, column 2 mV
+     - ramp 0.70 to 0.94 mV, column 1.23 to 1.70 mV (sa_resolve, every corner and the 40 seeds)
+   * - sense amplifier tail, vds - vdsat
+     - closed at the highest cell where possible, printed at every corner
+     - closed at the nominal level at every corner (5.5 mV at slow_cold); -17.8 mV at the highest of 40 seeds at slow_cold (open, see known limits)
+   * - cascodes and cascoded units, vds - vdsat
+     - at least 30 mV at every corner and listed crossing
+     - 41.9 mV worst at the three corners, 32.6 mV worst at the listed crossings (fs, 1.08 V, -40 C)
+   * - ramp sink current
+     - within 2 % from vdd down to the bottom of the cells' range
+     - 397 to 402 nA at every corner and crossing
+   * - ramp step over the cells' range
+     - varies by at most 0.5 %
+     - 0.10 to 0.14 %
+   * - decision noise, .noise estimates together
+     - below 0.7 mV rms
+     - about 0.79 mV at typ (open)
+   * - analog power at 1.2 V, 27 C
+     - 45 uW (row: 80 uW)
+     - 42.9 uW
+   * - CPU of a whole sign-off
+     - 120 CPU-minutes, no run over 5 minutes
+     - see the README (the column bench is over its line)
 
 Design choices
 --------------
@@ -178,35 +554,48 @@ input pair its headroom and the NMOS switches their gate drive. Its NMOS load
 (0.3/0.55 um) is deliberately small: its threshold mismatch, referred through
 gm_n/gm_p, sets a cell sigma of about 25 mV, which is the PUF's signal.
 
-Bias bank. Every mirror uses whole unit devices, and vbamp comes from a 3 x 3
-compound of the cell's load device, which cuts the shift common to the whole
-column to a third of a single replica's.
+Bias bank. Every mirror uses whole unit devices (6u/12u under 4u/4u
+cascodes), and vbamp comes from a 3 x 3 compound of the cell's load device,
+which cuts the shift common to the whole column to a third of a single
+replica's. The reference diode is level-shifted one Vgs above vbn, so its
+cascode keeps 60 mV of saturation at 105 C, where vbn is only 0.1 to 0.2 V.
 
-Ramp. The sink is an exact copy of the bank's 0.4 uA vbn branch (two 1u/8u
-units under two 2u/2u cascodes), which keeps its current within 2 % from vdd
-down to 0.2 V at slow_cold. The precharge switch is 1u/0.4u, long enough to
-keep its off leakage under 0.5 % of the sink at fast_hot.
+Ramp. The sink is two of the bank's units under two of its cascodes, 0.4 uA,
+mirrored straight from the reference diode. It stays within 397 to 402 nA at
+every corner and crossing, and its own mismatch is about 1.3 % sigma. The
+capacitor is 25.7 x 25.7 um (0.99 pF), which centres the step between the
+passive corners. The precharge switch is 1u/0.4u, long enough to keep its off
+leakage under 0.5 % of the sink at fast_hot.
 
-Sense amplifier. The StrongARM's tail is a current source behind the clocked
-switch, so the input pair's overdrive does not follow the level read. Its
-current comes from the cell's own reference (two series NMOS in triode into a
-PMOS diode), the one bias of the column that does not come from IREF. That
-reference is a passive divider with a single operating point and needs no
-start-up circuit.
+Sense amplifier. The StrongARM's tail takes two cascoded bank units on vbn and
+vcn (0.4 uA from IREF) into a PMOS diode with a replica of the tail switch, and
+copies both 22 times, so the tail current follows IREF and not the level read.
+The tail source is weakly inverted and the input pair is 1u/0.2u, nearer weak
+inversion, to leave as much of the stack as possible above the highest cell.
+A 0.5 pF cap_cmim on the column input holds the kickback down.
 
 Known limits
 ------------
 
-- The trip point follows the level within 0.04 % without mismatch, but with the
-  amplifier's own mismatch its slope has a sigma of about 1 % at slow_cold,
-  against the 0.3 % budget of the plan. An 80 mV pair then errs by about 0.2
-  count beyond quantization.
-- The column settles with a time constant of about 104 ns (amp_loop), so 10
-  time constants take about 104 cycles. The ramp reaches the highest cell after
-  150 to 200 cycles, so the column is settled when it is read, but the margin
-  is smaller than the plan's.
-- In event mode the cell amplifier's DC loop gain is only about 2 (5.7 dB at
+- With the amplifier's own mismatch the trip-point slope has a sigma of 1.11 %
+  at slow_cold, against its 0.3 % budget. An 80 mV pair then errs by about
+  0.2 count beyond quantization at one sigma. Three attempts are recorded in
+  doc/attempts.
+- The tail does not stay saturated at the highest cell at slow_cold (-17.8 mV
+  at 0.40 V), because the stack needs about 1.10 V there. The decision time,
+  3.27 ns at that level, is what holds.
+- The column settles with a time constant of about 107 ns (amp_loop), so 10
+  time constants take about 107 cycles. The ramp reaches the highest cell
+  after 150 to 200 cycles.
+- In event mode the cell amplifier's DC loop gain is only about 2 (5.6 dB at
   typical), because the load device is sized for mismatch. This is not a row
   of this IP.
-- The array is not drawn yet, so the extracted-array rows run on the schematic
-  array. signoff/pending lists every open item.
+- The kit's Magic extraction gives poly and diffusion no sheet resistance, so
+  a poly crossing in a rail would show only its contacts. The rails and straps
+  are all metal.
+- pair_dc and sa_resolve use a lone schematic pixel cell, which carries no
+  wire-load estimate since its wiring was drawn (the 3 fF it had are under
+  0.5 % of the column node that the cell drives in sa_resolve).
+- The comparator's .noise estimate is taken on copies of its input pair and
+  tail, because the clocked amplifier has no operating point that holds its
+  integration phase.

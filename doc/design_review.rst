@@ -204,7 +204,7 @@ Each finding below was shown on that cut before it was fixed.
        overdrive, and a run whose overdrive is more than 5 % off 1 mV prints
        no figures. The kit is named by $PDK_ROOT.
      - tests/sa_measure.test. sa_resolve, 40 seeds at slow_cold (overdrive
-       within 2.8 % of 1 mV).
+       within 1.8 % of 1 mV).
    * - F4
      - amp_loop loaded the column with a copy of the comparator's capacitor
        instead of the comparator.
