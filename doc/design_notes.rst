@@ -388,6 +388,29 @@ A stalled transient kept the progress loop going
    stops when a report finds no progress, and bench::run fails on
    'timestep too small' as on an error line.
 
+Command benches probed the schematic hierarchy
+   With the drawn array in the column's configuration, sign_kept failed with
+   an incomplete netlist, because the extracted array is flat and cell N's vo
+   is the node xN_vo inside it, not xN.vo, and signoff rewrites probe names
+   only in plain decks. The command benches now fit each deck to the netlist
+   they run on (bench::for_netlist): the schematic array's include is dropped
+   where the netlist brings its own column_array, and the cell probes are
+   flattened where that array holds no pixel_cell.
+
+Column bench on the array extracted with resistance
+   With the array extracted with resistance the column bench had not finished
+   after 20 minutes at typ, against about 6 minutes with capacitance only. The
+   column's configuration therefore takes capacitance only, and the rails'
+   resistance is judged in the array's own configuration.
+
+Mismatch seeds draw other devices on the extracted array
+   The kit draws mismatch per device in the order of the netlist, and the
+   extracted array lists its devices in another order than the schematic one,
+   so a seed gives other pair differences there (seed 1 gave pair 3 26.8 mV on
+   the schematic array and 42.3 mV on the extracted one). Every figure of a
+   seed names its netlist, and sign_kept compares a corner with typical on the
+   same netlist, where the two headers still give identical levels.
+
 .noise plots are numbered across analyses
    After the ac analysis in the ramp noise bench, the noise plots were named
    noise2 and noise3, so a fixed setplot noise1 found nothing. The deck now
