@@ -1,26 +1,30 @@
-# Conversion control logic: Icarus test, co-simulation image and its ngspice smoke test
+# Conversion control logic: Icarus bench, co-simulation image and its ngspice smoke test
 
 LOGIC_BUILD := build/rtl
 COSIM_SMOKE := $(LOGIC_BUILD)/cosim_smoke
+CTRL_BENCH_LOG := $(LOGIC_BUILD)/ctrl_bench.log
 
 .PHONY: logic test-logic cosim-smoke
 
-logic: $(LOGIC_BUILD)/conv_ctrl_tb.vvp $(LOGIC_BUILD)/conv_ctrl_cosim.vvp
+logic: $(LOGIC_BUILD)/ctrl_bench.vvp $(LOGIC_BUILD)/conv_ctrl_cosim.vvp
 
-$(LOGIC_BUILD)/conv_ctrl_tb.vvp: rtl/conv_ctrl.sv tb/conv_ctrl_tb.sv
+$(LOGIC_BUILD)/ctrl_bench.vvp: model/column_model.sv rtl/conv_ctrl.sv tb/ctrl_bench.sv
 	@mkdir -p $(LOGIC_BUILD)
-	iverilog -g2012 -Wall -s conv_ctrl_tb -o $@ $^
+	iverilog -g2012 -Wall -s ctrl_bench -o $@ $^
 
 # d_cosim loads this image into ngspice through the Icarus shim
 $(LOGIC_BUILD)/conv_ctrl_cosim.vvp: rtl/conv_ctrl_cosim.sv rtl/conv_ctrl.sv
 	@mkdir -p $(LOGIC_BUILD)
 	iverilog -g2012 -Wall -s conv_ctrl_cosim -o $@ $^
 
-# The test exits non-zero through $fatal, and a log without its closing line fails too
-test-logic: $(LOGIC_BUILD)/conv_ctrl_tb.vvp
-	vvp -n $< > $(LOGIC_BUILD)/conv_ctrl_tb.log 2>&1 || { cat $(LOGIC_BUILD)/conv_ctrl_tb.log; exit 1; }
-	@cat $(LOGIC_BUILD)/conv_ctrl_tb.log
-	@grep -q '^checks: [0-9]* passed, 0 failed$$' $(LOGIC_BUILD)/conv_ctrl_tb.log
+# A log without its closing line fails, as does any failed check or unknown output
+test-logic: $(LOGIC_BUILD)/ctrl_bench.vvp
+	vvp -n $< > $(CTRL_BENCH_LOG) 2>&1 || { tail -20 $(CTRL_BENCH_LOG); exit 1; }
+	@grep -E '^(FAIL|UNKNOWN) ' $(CTRL_BENCH_LOG) | head -20
+	@grep -E '^(random pairs|[a-z_]+ = )' $(CTRL_BENCH_LOG)
+	@grep -q '^ctrl_bench finished: [0-9]* checks, 0 failed$$' $(CTRL_BENCH_LOG)
+	@grep -q '^failures = 0$$' $(CTRL_BENCH_LOG)
+	@grep -q '^unknown_outputs = 0$$' $(CTRL_BENCH_LOG)
 
 # The smoke deck runs in a folder of its own with $ROOT filled in, as signoff does. ngspice
 # lowers the case of sim_args, so the image is linked into the run folder. The kit is named
