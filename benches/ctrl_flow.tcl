@@ -17,11 +17,14 @@ proc run_flow {} {
     set work [file join $folder flow]
     file delete -force $work
     file mkdir $work
+    set cpu_format {CPU time: user %U sys %S}
     set make [list make -C $flow_home DESIGN_CONFIG=[file join $root flow config.mk] \
                   CTRL_ROOT=$root WORK_HOME=$work]
 
+    # GNU time counts every step's CPU, yosys and openroad alike
     set log [file join $folder flow.log]
-    if {[catch {exec {*}$make route > $log 2>@1}]} {
+    set cpu_logs [list [file join $folder flow.cpu]]
+    if {[catch {exec env time -o [lindex $cpu_logs 0] -f $cpu_format {*}$make route > $log 2>@1}]} {
         error "the flow failed, see $log"
     }
 
@@ -39,7 +42,6 @@ proc run_flow {} {
     set figures [dict create]
     dict set figures route_violations \
         [ctrl::route_violations [ctrl::read_file [file join $logs 5_2_route.json]]]
-    set cpu [ctrl::flow_cpu [glob -nocomplain [file join $logs *.log]]]
 
     if {![regexp -line {^set period ([0-9.]+)$} \
               [ctrl::read_file [file join $root flow conv_ctrl.sdc]] -> period]} {
@@ -52,14 +54,14 @@ proc run_flow {} {
         set env(CTRL_SDC) [file join $root flow conv_ctrl.sdc]
         set env(CTRL_RCX_RULES) $path(RCX_RULES)
         set timing_log [file join $folder timing_$corner.log]
-        if {[catch {exec env time -f {CPU time: user %U sys %S} \
+        lappend cpu_logs [file join $folder timing_$corner.cpu]
+        if {[catch {exec env time -o [lindex $cpu_logs end] -f $cpu_format \
                         openroad -no_init -no_splash -threads 1 -exit \
                         [file join $root flow slack.tcl] > $timing_log 2>@1}]} {
             error "timing at the $corner corner failed, see $timing_log"
         }
         set text [ctrl::read_file $timing_log]
         dict set corners $corner [ctrl::corner_figures $text $corner $period]
-        set cpu [expr {$cpu + [ctrl::flow_cpu [list $timing_log]]}]
     }
 
     dict for {name worst} [ctrl::worst_slack $corners] {
@@ -73,7 +75,7 @@ proc run_flow {} {
     foreach name {cells cell_area_um2 core_area_um2} {
         dict set figures $name [dict get $slow $name]
     }
-    dict set figures flow_cpu_min [format %.2f [expr {$cpu / 60.0}]]
+    dict set figures flow_cpu_min [format %.2f [expr {[ctrl::flow_cpu $cpu_logs] / 60.0}]]
     return $figures
 }
 

@@ -448,7 +448,7 @@ module ctrl_bench;
 
   // A hung conversion ends the run without its closing line
   initial begin
-    #20_000_000;
+    #5_000_000;
     $display("ctrl_bench timed out");
     $fatal(1, "ctrl_bench timed out");
   end
