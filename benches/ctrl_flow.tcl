@@ -71,6 +71,11 @@ proc run_flow {} {
         dict set figures setup_slack_${corner}_ns [dict get $values setup_slack_ns]
         dict set figures hold_slack_${corner}_ns [dict get $values hold_slack_ns]
     }
+
+    # Slew, capacitance and fanout beyond Liberty's limits, reported only
+    dict set figures electrical_violations [tcl::mathfunc::max {*}[lmap corner {slow fast} {
+        dict get $corners $corner electrical_violations
+    }]]
     set slow [dict get $corners slow]
     foreach name {cells cell_area_um2 core_area_um2} {
         dict set figures $name [dict get $slow $name]

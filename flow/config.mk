@@ -22,7 +22,7 @@ export PLACE_DENSITY    = 0.60
 
 # Liberty limits the fanout to 8, the clock tree's too
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 50
 
 # Timing is repaired after the tree with the SDC read again, so the clock is propagated
 # from then on

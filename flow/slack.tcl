@@ -12,9 +12,12 @@ extract_parasitics -ext_model_file $::env(CTRL_RCX_RULES)
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 check_setup -verbose
+report_check_types -max_slew -max_capacitance -max_fanout -violators
 
 puts "setup_slack_ns = [format %.4f [sta::worst_slack -max]]"
 puts "hold_slack_ns = [format %.4f [sta::worst_slack -min]]"
+puts "electrical_violations = [expr {[sta::max_slew_violation_count]
+    + [sta::max_capacitance_violation_count] + [sta::max_fanout_violation_count]}]"
 
 # Area of the cells, fillers left out
 set block [ord::get_db_block]

@@ -75,6 +75,7 @@ proc ctrl::corner_figures {text corner period} {
         }
         dict set figures $name $slack
     }
+    dict set figures electrical_violations [value_of $text electrical_violations {\d+} $what]
     dict set figures cells [value_of $text cells {\d+} $what]
     foreach name {cell_area_um2 core_area_um2} {
         dict set figures $name [value_of $text $name $number $what]

@@ -69,12 +69,12 @@ test route-garbled {a count that is no integer fails} -body {
 # Timing logs
 
 proc timing_log {setup hold} {
-    return "\[INFO RCX-0442\] 100% of 3225 wires extracted\nsetup_slack_ns = $setup\nhold_slack_ns = $hold\ncells = 311\ncell_area_um2 = 4321.5\ncore_area_um2 = 9876.0\n"
+    return "\[INFO RCX-0442\] 100% of 3225 wires extracted\nsetup_slack_ns = $setup\nhold_slack_ns = $hold\nelectrical_violations = 2\ncells = 311\ncell_area_um2 = 4321.5\ncore_area_um2 = 9876.0\n"
 }
 
 test corner-figures {slack, cells and area are read as printed} -body {
     ctrl::corner_figures [timing_log 4.9502 -0.0250] slow 10.0
-} -result {setup_slack_ns 4.9502 hold_slack_ns -0.0250 cells 311 cell_area_um2 4321.5 core_area_um2 9876.0}
+} -result {setup_slack_ns 4.9502 hold_slack_ns -0.0250 electrical_violations 2 cells 311 cell_area_um2 4321.5 core_area_um2 9876.0}
 
 test corner-untimed {a slack as large as the period fails} -body {
     ctrl::corner_figures [timing_log 1e+30 0.2] fast 10.0
@@ -83,6 +83,10 @@ test corner-untimed {a slack as large as the period fails} -body {
 test corner-period-slack {a slack of a whole period fails} -body {
     ctrl::corner_figures [timing_log 4.9 -10.0] fast 10.0
 } -returnCodes error -result {the fast corner's timing log gives hold_slack_ns = -10.0, so no path was timed}
+
+test corner-no-electrical {a log without the electrical count fails} -body {
+    ctrl::corner_figures [string map {"electrical_violations = 2" ""} [timing_log 4.9 0.3]] fast 10.0
+} -returnCodes error -result {the fast corner's timing log prints no electrical_violations}
 
 test corner-missing {a log without hold slack fails} -body {
     ctrl::corner_figures [string map {"hold_slack_ns = 0.3" ""} [timing_log 4.9 0.3]] slow 10.0
