@@ -74,8 +74,12 @@ part of the project that will bring it.
      - Guard bit on the counter, separate 9-bit phase timer, masked when
        overflow, residue 0 or magnitude below the zero-extended threshold,
        dec registered only during the counts from a reset register.
-     - tb/conv_ctrl_tb.sv with the directed cases of R5 (make test-logic).
-       The signed-off ctrl_bench around the model comes with the model.
+     - ctrl_bench and ctrl_reset: tb/ctrl_bench.sv runs conv_ctrl against
+       the model's cycle form on these directed cases, back-to-back
+       conversions, resets in the middle of a count and 300 random pairs,
+       and compares every result with the closed form. The planted fault
+       conv_ctrl_overflow_guard (overflow tested without the guard bit)
+       gives 9 failed checks.
    * - R6
      - With capacitance-only extraction identical cells give equal DC levels
        within microvolts, which the sign-off would refuse as a unit error,
