@@ -22,37 +22,87 @@ Nothing is trimmed.
 Ports
 -----
 
-.. list-table::
+The analog column (spice/column.spice) and its control logic (rtl/conv_ctrl.sv)
+are delivered together. The column's switches are driven from the logic
+through sg13g2 standard cells on the logic supply vddd, which tracks vdd.
+
+.. list-table:: Column
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Supply
+     - Level
+     - Description
+   * - vdd, vss
+     - supply
+     -
+     - 1.08 to 1.32 V
+     - analog supply and ground
+   * - vp
+     - input
+     - vdd
+     - vdd - 0.45 V in the benches, 1 Mohm and 20 fF source
+     - photoreceptor output into every cell's source follower
+   * - iref
+     - input
+     - vdd
+     - 1 uA sunk from vdd into the bank, source resistance 200 Mohm
+     - reference current; every bias of the column comes from it
+   * - clk
+     - input
+     - vddd
+     - rail to rail, 100 MHz, 100 ps edges
+     - the sense amplifier evaluates while clk is high
+   * - pre_n
+     - input
+     - vddd
+     - rail to rail
+     - low precharges the ramp to vdd, a rising edge on a clock edge starts a count
+   * - rst[15:0], sel[15:0]
+     - input
+     - vddd
+     - rail to rail
+     - reset and select switch of each cell, high closes
+   * - dec
+     - output
+     - vdd
+     - rail to rail, settles within 4 ns of the rising clk edge and holds to the next one
+     - decision, high while the ramp is above the column
+
+.. list-table:: Control logic
    :header-rows: 1
 
    * - Port
      - Direction
      - Description
-   * - vdd, vss
-     - supply
-     - analog supply, 1.08 to 1.32 V
-   * - vp
+   * - clk, rst_n
      - input
-     - photoreceptor output into every cell's source follower
-   * - iref
+     - 100 MHz clock, asynchronous reset (low)
+   * - start, pair[2:0]
      - input
-     - reference current, 1 uA nominal, into the bias bank. Every bias of the
-       column comes from it
-   * - clk
+     - a start while idle converts pair ``pair`` (cells 2p and 2p+1)
+   * - threshold[7:0]
      - input
-     - 100 MHz clock; the sense amplifier evaluates while it is high
-   * - pre_n
-     - input
-     - low precharges the ramp to vdd; rises on a clock edge to start a count
-   * - rst[15:0], sel[15:0]
-     - input
-     - reset and select switch of each cell, high closes
+     - a residue whose magnitude is below it is masked
    * - dec
+     - input
+     - from the column, registered only during the counts
+   * - rst[15:0], sel[15:0], pre_n
      - output
-     - decision, high while the ramp is above the column
+     - to the column's switches, straight from flip-flops
+   * - busy, done
+     - output
+     - busy from start to the result, done for one cycle with the result
+   * - residue[8:0], key_bit
+     - output
+     - N_A - N_B in two's complement, and its sign from the guard bit
+   * - overflow, masked
+     - output
+     - a count reached 511 or the residue left -256..255; masked is also set
+       for a zero residue or one below the threshold
 
-The control logic (rtl/conv_ctrl.sv) adds start, pair[2:0], threshold[7:0] and
-rst_n, and gives residue[8:0], key_bit, masked, overflow, busy and done.
+Every logic port sits on vddd, which the benches tie to vdd.
 
 Operation
 ---------
@@ -85,6 +135,15 @@ is the amplifier's own reset level with no charge injection in it.
    * - done
      - 1
      - residue = N_A - N_B, key_bit its sign, overflow and masked registered
+
+Timing. pre_n rises and falls on rising clock edges. The sense amplifier
+decides while clk is high and its set-reset latch holds dec through the low
+half, and the logic registers dec on the next rising edge. A count therefore
+lasts N + 2 cycles, and a whole conversion 69 + N_A + N_B cycles from the
+cycle after start to done (32 + 16 + N_A + 2 + 16 + N_B + 2 + 1). With
+counts of about 183 at typical that is about 4.4 us. At slow_cold, where the
+level sits lower and the step is smaller, the counts are about 207 and a
+conversion about 4.8 us. A count that reaches 511 is ended by the phase timer.
 
 Since N = (V_start - V)/step + latency in both counts, the residue is
 (V_B - V_A)/step. For example, ``make column`` with its defaults (typ, pair 3,

@@ -296,6 +296,36 @@ Co-simulation CPU
    simulated microsecond instead of 28 s, and the pin drivers are single
    inverters rather than buffers, which halves their devices.
 
+Unpacked structs in Icarus
+   Icarus 13 has no unpacked structs, and a struct holding reals is one, so
+   the model's block figures and a conversion's result are small classes in
+   column_model_pkg. A variable named cell was refused too, since cell is a
+   configuration keyword.
+
+Flow over its CPU line
+   The first run of the sg13g2_stdcell flow took 10.5 CPU-minutes, 206 s of
+   it in global routing (mostly pin access) and 358 s in detailed routing,
+   because the platform's tracks miss the cells' 0.48 um site and 3.78 um
+   row. Tracks of 0.48 um in x and 0.42 um in y on Metal1 to Metal5, with a
+   global layer adjustment of 0.3, bring the whole flow to about 3.5
+   CPU-minutes.
+
+Clock root over the fanout limit
+   With CTS_BUF_DISTANCE at 100 the clock root drove 16 leaf buffers against
+   the Liberty fanout limit of 8. At 50 the tree is deeper and every clock
+   buffer drives at most 4, with no slew, capacitance or fanout violation at
+   either corner.
+
+Hold on the input ports
+   After the clock tree, 22 endpoints missed hold, because an input without a
+   minimum delay arrives ahead of the propagated clock. Timing is now repaired
+   after the tree with the SDC read again (SKIP_CTS_REPAIR_TIMING and a
+   post-CTS script) and a hold margin of 0.1 ns, which added 13 hold buffers.
+
+Bench times in the wrong unit
+   ctrl_bench's failure messages printed times in picoseconds labelled ns.
+   The bench sets its time format to ns.
+
 Benches and measurement code
 ----------------------------
 
