@@ -151,9 +151,9 @@ module model_forms_tb;
     slow_cold = new;
     fast_hot = new;
     wide = new;
-    set_figures(typical,   1.1978, 3.8976e-3, -0.248, 0.40e-3, -0.00105, 0.4857, 0.79e-3);
-    set_figures(slow_cold, 1.0778, 3.5485e-3, -0.587, 0.40e-3, -0.00105, 0.3427, 0.70e-3);
-    set_figures(fast_hot,  1.3179, 4.3187e-3,  0.121, 0.40e-3, -0.00105, 0.6482, 0.88e-3);
+    set_figures(typical,   1.1978, 3.8976e-3, -0.248, 0.40e-3, -0.00105, 0.4707, 0.79e-3);
+    set_figures(slow_cold, 1.0778, 3.5485e-3, -0.587, 0.32e-3, -0.00114, 0.3423, 0.70e-3);
+    set_figures(fast_hot,  1.3179, 4.3187e-3,  0.121, 0.45e-3, -0.00104, 0.6476, 0.88e-3);
 
     // Wide draws reach both overflows: a count of 511 and a residue outside -256..255
     set_figures(wide,      1.2000, 1.5000e-3,  0.600, 0.40e-3, -0.00105, 0.4857, 0.79e-3);
