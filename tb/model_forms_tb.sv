@@ -84,14 +84,14 @@ module model_forms_tb;
     logic [8:0] closed_pins;
     bit         same;
 
-    pair = 3'($urandom(seed) % 8);
+    pair = 3'(($random(seed) & 32'h7fffffff) % 8);
     index_a = 2 * pair;
     index_b = index_a + 1;
     for (int number = 0; number < 16; number++) begin
       column.level[number] = nominal_v + sigma_v * gaussian();
       column.noise[number] = f.noise_v * gaussian();
     end
-    threshold = 8'($urandom(seed) % 9);
+    threshold = 8'(($random(seed) & 32'h7fffffff) % 9);
     expected = convert(f, column.level[index_a], column.level[index_b],
                        column.noise[index_a], column.noise[index_b], threshold);
 
@@ -151,7 +151,7 @@ module model_forms_tb;
     slow_cold = new;
     fast_hot = new;
     wide = new;
-    set_figures(typical,   1.1978, 3.8976e-3, -0.248, 0.40e-3, -0.00105, 0.4707, 0.79e-3);
+    set_figures(typical,   1.1978, 3.8976e-3, -0.248, 0.40e-3, -0.00104, 0.4851, 0.79e-3);
     set_figures(slow_cold, 1.0778, 3.5485e-3, -0.587, 0.32e-3, -0.00114, 0.3423, 0.70e-3);
     set_figures(fast_hot,  1.3179, 4.3187e-3,  0.121, 0.45e-3, -0.00104, 0.6476, 0.88e-3);
 
