@@ -45,6 +45,21 @@ proc agree::column {folder} {
     return $figures
 }
 
+# The pair's levels in volts, at full precision from the column run's own values file, since
+# the bench prints six digits
+proc agree::levels {folder pair} {
+    if {![string is integer -strict $pair] || $pair < 0 || $pair > 7} {
+        error "pair '$pair' is not a pair of the column"
+    }
+    set values [conversion::read_values [file join $folder column_values.txt]]
+    lmap cell [list [expr {2 * $pair}] [expr {2 * $pair + 1}]] {
+        if {![dict exists $values level${cell}_mv]} {
+            error "column_values.txt has no level${cell}_mv"
+        }
+        expr {[dict get $values level${cell}_mv] / 1e3}
+    }
+}
+
 # The sa_resolve deck with its driving cell's supply moved by shift volts, and with the
 # measurement swapped for another where one is given
 proc agree::sense_deck {shift {measure ""}} {
@@ -157,8 +172,12 @@ proc agree::figures {} {
 
     # transistors
     set column [column [file join $folder column]]
-    set level_a [expr {[dict get $column level_a_mv] / 1e3}]
-    set level_b [expr {[dict get $column level_b_mv] / 1e3}]
+    lassign [levels [file join $folder column] [dict get $column pair]] level_a level_b
+    foreach level [list $level_a $level_b] name {level_a_mv level_b_mv} {
+        if {abs($level * 1e3 - [dict get $column $name]) > 0.01} {
+            error "the column printed $name = [dict get $column $name], and its values file [expr {$level * 1e3}]"
+        }
+    }
 
     # block figures at the pair's levels
     set middle [expr {($level_a + $level_b) / 2}]
@@ -178,8 +197,8 @@ proc agree::figures {} {
         residue [dict get $column residue] \
         model_residue [dict get $model residue] \
         pair [dict get $column pair] \
-        level_a_mv [dict get $column level_a_mv] \
-        level_b_mv [dict get $column level_b_mv] \
+        level_a_mv [expr {$level_a * 1e3}] \
+        level_b_mv [expr {$level_b * 1e3}] \
         difference_mv [expr {($level_b - $level_a) * 1e3}] \
         count_a [dict get $column count_a] \
         count_b [dict get $column count_b] \

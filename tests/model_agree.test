@@ -81,6 +81,35 @@ test agree-sense-probe {the operating-point probe takes the measurement's place}
     list [regexp -line {^\* probe$} $deck] [regexp {sa_measure} $deck]
 } -result {1 0}
 
+proc values_file {folder lines} {
+    file mkdir $folder
+    set handle [open [file join $folder column_values.txt] w]
+    puts -nonewline $handle [join $lines \n]\n
+    close $handle
+}
+
+test agree-levels {cells 6 and 7 of pair 3, in volts and in order} -body {
+    set folder [file join [temporaryDirectory] agree_levels]
+    values_file $folder {"level5_mv = 4.9e+02" "level6_mv = 5.7341234567e+02" "level7_mv = 5.2656789e+02" "done_at = 5e-6"}
+    lmap level [agree::levels $folder 3] {format %.10f $level}
+} -cleanup {file delete -force $folder} -result {0.5734123457 0.5265678900}
+
+test agree-levels-missing {a values file without cell B fails} -body {
+    set folder [file join [temporaryDirectory] agree_levels_missing]
+    values_file $folder {"level6_mv = 573.4"}
+    agree::levels $folder 3
+} -cleanup {file delete -force $folder} -returnCodes error -result {column_values.txt has no level7_mv}
+
+test agree-levels-garbled {a level that is not a number fails} -body {
+    set folder [file join [temporaryDirectory] agree_levels_garbled]
+    values_file $folder {"level6_mv = 573.4" "level7_mv = nan"}
+    agree::levels $folder 3
+} -cleanup {file delete -force $folder} -returnCodes error -match glob -result {*unreadable line 'level7_mv = nan'}
+
+test agree-levels-bad-pair {a pair outside the column fails} -body {
+    agree::levels [temporaryDirectory] 8
+} -returnCodes error -result {pair '8' is not a pair of the column}
+
 test agree-column-fails {a column bench that fails fails agree} -setup {
     set saved [array get env SIGNOFF_*]
     set env(SIGNOFF_DIR) [file join [temporaryDirectory] agree_column]
