@@ -45,7 +45,7 @@ package column_model_pkg;
   function automatic int count_of(figures_t f, real level, real noise);
     real periods;
     periods = (f.start_v - trip_point(f, level, noise)) / f.step_v;
-    if (periods <= 0.0)
+    if (periods <= 0.0 || periods + f.latency <= 0.0)
       return 0;
     periods = $ceil(periods + f.latency);
     return (periods >= COUNT_LIMIT) ? COUNT_LIMIT : int'(periods);
