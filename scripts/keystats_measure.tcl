@@ -1,0 +1,310 @@
+# Block figures of many instances under one header, and the model's parameters from them
+
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
+source [file join [file dirname [file normalize [info script]]] conversion.tcl]
+source [file join [file dirname [file normalize [info script]]] noise_post.tcl]
+source [file join [file dirname [file normalize [info script]]] keystats.tcl]
+
+namespace eval measure {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # 128 pairs give the cell sigma to about 4.5 %. 16 sense amplifiers give their
+    # offset sigma to about 18 %, which is what two headers of the bisection allow
+    # in the bench's 3 CPU-minutes.
+    variable cells 256
+    variable amplifiers 16
+    variable steps 11
+    variable bracket_mv 80
+
+    # 3 counts is 12 mV at a 4 mV step, the difference that sign_kept holds to
+    variable threshold 3
+}
+
+# "WORD INDEX VALUE ..." lines of a log, as a list by index with `fields` values
+# each; a missing, repeated or garbled index fails
+proc measure::read_indexed {log word count {fields 1}} {
+    set found [dict create]
+    foreach line [split $log \n] {
+        set parts [regexp -all -inline {\S+} $line]
+        if {[lindex $parts 0] ne $word} continue
+        if {[llength $parts] != $fields + 2 || ![string is integer -strict [lindex $parts 1]]} {
+            error "unreadable line '$line'"
+        }
+        set index [lindex $parts 1]
+        set values [lrange $parts 2 end]
+        foreach value $values {
+            if {![conversion::finite $value]} {
+                error "$word $index is '$value', not a number"
+            }
+        }
+        if {[dict exists $found $index]} {
+            error "$word $index is printed twice"
+        }
+        dict set found $index [expr {$fields == 1 ? [lindex $values 0] : $values}]
+    }
+    set list {}
+    for {set index 0} {$index < $count} {incr index} {
+        if {![dict exists $found $index]} {
+            error "no $word $index in the log"
+        }
+        lappend list [dict get $found $index]
+    }
+    if {[dict size $found] != $count} {
+        error "[dict size $found] values of $word, not $count"
+    }
+    return $list
+}
+
+proc measure::mean {values} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    expr {[tcl::mathop::+ 0.0 {*}$values] / [llength $values]}
+}
+
+proc measure::sigma {values} {
+    if {[llength $values] < 2} {
+        error "[llength $values] values have no sigma"
+    }
+    set mean [mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    expr {sqrt($sum / ([llength $values] - 1))}
+}
+
+# Least squares of the corner's values on the same devices' typical ones:
+# corner = mean + slope (typical - mean_typ) + residual
+proc measure::regression {typical corner} {
+    if {[llength $typical] != [llength $corner]} {
+        error "[llength $typical] values at typical against [llength $corner] at the corner"
+    }
+    if {[llength $typical] < 3} {
+        error "[llength $typical] values are too few for a slope and a residual"
+    }
+    set mean_typ [mean $typical]
+    set mean_corner [mean $corner]
+    set covariance 0.0
+    set variance 0.0
+    foreach x $typical y $corner {
+        set covariance [expr {$covariance + ($x - $mean_typ) * ($y - $mean_corner)}]
+        set variance [expr {$variance + ($x - $mean_typ) ** 2}]
+    }
+    if {$variance == 0} {
+        error "the typical values do not vary"
+    }
+    set slope [expr {$covariance / $variance}]
+    set sum 0.0
+    foreach x $typical y $corner {
+        set sum [expr {$sum + ($y - $mean_corner - $slope * ($x - $mean_typ)) ** 2}]
+    }
+    dict create mean_typ $mean_typ sigma_typ [sigma $typical] mean $mean_corner slope $slope \
+        residual [expr {sqrt($sum / ([llength $typical] - 2))}]
+}
+
+# root sum of squares
+proc measure::rss {args} {
+    set sum 0.0
+    foreach value $args {
+        if {$value < 0} {
+            error "noise $value is negative"
+        }
+        set sum [expr {$sum + $value ** 2}]
+    }
+    expr {sqrt($sum)}
+}
+
+proc measure::cells_body {count} {
+    set lines {}
+    set saved {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend lines "xcell$index vdd 0 vp vbsf vbamp rst sel col pixel_cell"
+        lappend saved "v(xcell$index.vo)"
+    }
+    bench::body keystats_cells.sp [list @CELLS@ [join $lines \n] @SAVED@ [join $saved] @COUNT@ $count]
+}
+
+proc measure::amplifiers_body {count steps bracket_mv level_mv} {
+    set lines {}
+    set saved {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend lines \
+            "vinp$index inp_drive$index 0 [expr {$level_mv / 1e3}]" \
+            "rinp$index inp_drive$index inp$index 500" \
+            "xcramp$index inp$index 0 cap_cmim w=25.7u l=25.7u m=1" \
+            "xwramp$index inp$index 0 cparasitic c=15f" \
+            "rcol$index column_drive col$index 100k" \
+            "xwcol$index col$index 0 cparasitic c=50f" \
+            "xsa$index vdd 0 clk inp$index col$index dec$index vbn vcn sense_amp" \
+            "xwdec$index dec$index 0 cparasitic c=10f" \
+            "xnext$index decq$index dec$index vddd 0 sg13g2_buf_1" \
+            ""
+        lappend saved "v(inp$index)" "v(col$index)" "v(dec$index)"
+    }
+    bench::body keystats_sa.sp [list @SENSE_AMPLIFIERS@ [join $lines \n] @SAVED@ [join $saved] \
+        @COUNT@ $count @STEPS@ $steps @BRACKET@ [expr {$bracket_mv / 1e3}] \
+        "vcolumn column_drive 0 0.4" "vcolumn column_drive 0 [expr {$level_mv / 1e3}]"]
+}
+
+# a header without its comments and blank lines, to tell whether two headers simulate alike
+proc measure::header_text {path} {
+    set lines [split [conversion::read_file $path] \n]
+    join [lmap line $lines {expr {[string match {\**} $line] || [string trim $line] eq "" ? [continue] : [string trim $line]}}] \n
+}
+
+# One deck in a folder of its own, with the kit's start-up file
+proc measure::run_deck {folder name title header netlist body} {
+    file mkdir $folder
+    bench::prepare $folder
+    bench::run $folder $name $title [list $header $netlist] [bench::for_netlist $body $netlist]
+}
+
+# Cell levels under one header, in mV
+proc measure::cells {folder header netlist} {
+    variable cells
+    set log [run_deck [file join $folder cells] run "keystats cells" $header $netlist [cells_body $cells]]
+    read_indexed $log level $cells
+}
+
+# Trip points of the sense amplifiers at the column level given, as offsets in mV
+proc measure::amplifiers {folder header netlist level_mv} {
+    variable amplifiers
+    variable steps
+    variable bracket_mv
+    set body [amplifiers_body $amplifiers $steps $bracket_mv $level_mv]
+    set log [run_deck [file join $folder amplifiers] run "keystats sense amplifiers" $header $netlist $body]
+    set trips [read_indexed $log trip $amplifiers 2]
+    lmap trip $trips {lindex $trip 0}
+}
+
+# Ramp step and start level, with the ramp bench's own deck and step code
+proc measure::ramp {folder header netlist} {
+    variable root
+    set run [file join $folder ramp]
+    set log [run_deck $run run "keystats ramp" $header $netlist [bench::body ramp.sp]]
+    set previous [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $run
+    set failed [catch {exec [info nameofexecutable] [file join $root scripts ramp_post.tcl] 2>@1} step]
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $previous
+    if {$failed} {
+        error "the ramp's step could not be taken: [lindex [split $step \n] 0]"
+    }
+    return [list [conversion::log_value $step step_mv] [conversion::log_value $log start_mv]]
+}
+
+# The three .noise estimates, in uV
+proc measure::noise {folder header netlist} {
+    set log [run_deck [file join $folder cell_noise] run "keystats cell noise" $header $netlist [bench::body cell_noise.sp]]
+    set cell [conversion::log_value $log cell_noise_estimate_uv]
+    set log [run_deck [file join $folder sa_noise] run "keystats sense amplifier noise" $header $netlist [bench::body sa_noise.sp]]
+    set amplifier [conversion::log_value $log noise_estimate_uv]
+    set run [file join $folder ramp_noise]
+    run_deck $run run "keystats ramp noise" $header $netlist [bench::body ramp_noise.sp]
+    set ramp [dict get [noise::ramp_figures $run] ramp_noise_estimate_uv]
+    return [list $cell $amplifier $ramp]
+}
+
+# Every block figure under one header
+proc measure::header_figures {folder header netlist} {
+    set levels [cells $folder $header $netlist]
+    set offsets [amplifiers $folder $header $netlist [mean $levels]]
+    lassign [ramp $folder $header $netlist] step start
+    lassign [noise $folder $header $netlist] cell amplifier ramp
+    dict create levels $levels offsets $offsets step_mv $step start_mv $start \
+        cell_noise_uv $cell amplifier_noise_uv $amplifier ramp_noise_uv $ramp
+}
+
+# The model's arguments, in volts, from the block figures at the corner and at
+# typical. The decision noise of one count is the three estimates together. The
+# direct readout decides once between two cells, so its noise is the comparator's
+# and both cells'. The ramp's latency is taken as 0 until it is measured.
+proc measure::model_arguments {corner typical} {
+    set cell [regression [dict get $typical levels] [dict get $corner levels]]
+    set offset [regression [dict get $typical offsets] [dict get $corner offsets]]
+    set arguments [dict create]
+    foreach {name figures} [list _typ $typical "" $corner] {
+        dict with figures {
+            dict set arguments start$name [expr {$start_mv / 1e3}]
+            dict set arguments step$name [expr {$step_mv / 1e3}]
+            dict set arguments latency$name 0
+            dict set arguments noise$name [expr {[rss $cell_noise_uv $amplifier_noise_uv $ramp_noise_uv] / 1e6}]
+            dict set arguments direct_noise$name [expr {[rss $amplifier_noise_uv $cell_noise_uv $cell_noise_uv] / 1e6}]
+        }
+    }
+    dict with cell {
+        dict set arguments cell_mean_typ [expr {$mean_typ / 1e3}]
+        dict set arguments cell_sigma_typ [expr {$sigma_typ / 1e3}]
+        dict set arguments cell_mean [expr {$mean / 1e3}]
+        dict set arguments cell_slope $slope
+        dict set arguments cell_residual [expr {$residual / 1e3}]
+    }
+    dict with offset {
+        dict set arguments offset_mean_typ [expr {$mean_typ / 1e3}]
+        dict set arguments offset_sigma_typ [expr {$sigma_typ / 1e3}]
+        dict set arguments offset_mean [expr {$mean / 1e3}]
+        dict set arguments offset_slope $slope
+        dict set arguments offset_residual [expr {$residual / 1e3}]
+    }
+    return $arguments
+}
+
+# The same parameters as figures, in mV where they are voltages
+proc measure::model_figures {arguments threshold} {
+    set figures [dict create]
+    foreach {figure name scale} {
+        model_cell_mean_typ_mv cell_mean_typ 1e3
+        model_cell_sigma_mv cell_sigma_typ 1e3
+        model_cell_mean_mv cell_mean 1e3
+        model_cell_slope cell_slope 1
+        model_cell_residual_mv cell_residual 1e3
+        model_offset_mean_typ_mv offset_mean_typ 1e3
+        model_offset_sigma_mv offset_sigma_typ 1e3
+        model_offset_mean_mv offset_mean 1e3
+        model_offset_slope offset_slope 1
+        model_offset_residual_mv offset_residual 1e3
+        model_start_typ_mv start_typ 1e3
+        model_start_mv start 1e3
+        model_step_typ_mv step_typ 1e3
+        model_step_mv step 1e3
+        model_latency latency 1
+        model_noise_estimate_typ_mv noise_typ 1e3
+        model_noise_estimate_mv noise 1e3
+        model_direct_noise_estimate_typ_mv direct_noise_typ 1e3
+        model_direct_noise_estimate_mv direct_noise 1e3
+    } {
+        dict set figures $figure [format %.6g [expr {[dict get $arguments $name] * $scale}]]
+    }
+    dict set figures model_threshold_counts $threshold
+    return $figures
+}
+
+# Icarus image of the model, built into the folder given
+proc measure::build_model {folder} {
+    variable root
+    file mkdir $folder
+    set image [file join $folder keystats.vvp]
+    set sources [list [file join $root model column_model.sv] [file join $root model keystats.sv]]
+    if {[catch {exec iverilog -g2012 -Wall -s keystats -o $image {*}$sources 2>@1} output]} {
+        error "the model does not build: [lindex [split [string trim $output] \n] 0]"
+    }
+    return $image
+}
+
+# The model's keys in `folder`; returns the CPU seconds that vvp took
+proc measure::run_model {image folder instances bits seed threshold arguments} {
+    file mkdir $folder
+    set plusargs [list +instances=$instances +bits=$bits +seed=$seed +threshold=$threshold +out=$folder]
+    dict for {name value} $arguments {
+        lappend plusargs +$name=[format %.9g $value]
+    }
+    set started [clock milliseconds]
+    if {[catch {exec vvp -n $image {*}$plusargs 2>@1} output]} {
+        error "the model failed: [lindex [split [string trim $output] \n] 0]"
+    }
+    if {![regexp -line {^keystats: \d+ instances of \d+ bits written} $output]} {
+        error "the model did not finish: [lindex [split [string trim $output] \n] end]"
+    }
+    expr {([clock milliseconds] - $started) / 1e3}
+}
