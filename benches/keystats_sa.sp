@@ -127,6 +127,5 @@ if valid
     let index = index + 1
   end
 end
-rusage all
 .endc
 .end

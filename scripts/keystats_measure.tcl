@@ -174,8 +174,13 @@ proc measure::amplifiers {folder header netlist level_mv} {
     variable bracket_mv
     set body [amplifiers_body $amplifiers $steps $bracket_mv $level_mv]
     set log [run_deck [file join $folder amplifiers] run "keystats sense amplifiers" $header $netlist $body]
-    set trips [read_indexed $log trip $amplifiers 2]
-    lmap trip $trips {lindex $trip 0}
+    trip_offsets $log $amplifiers
+}
+
+# Offsets in mV from the "trip INDEX OFFSET WIDTH" lines of the bisection. A run
+# that closed no bracket prints none, and fails here.
+proc measure::trip_offsets {log count} {
+    lmap trip [read_indexed $log trip $count 2] {lindex $trip 0}
 }
 
 # Ramp step and start level, with the ramp bench's own deck and step code
