@@ -43,20 +43,17 @@ let supply = 0
 let step = 0
 let tstop = 0
 
-op
-let level = v(column_drive)
-let supply = v(vdd)
-let index = 0
-while index < count
-  let tmp = level + (lo[index] + hi[index])/2
-  alter vinp$&index dc = $&tmp
-  let index = index + 1
-end
-
 option trtol=7 reltol=5e-4
+
+* With 16 amplifiers at slow_cold the operating point ran out of the default 100 iterations, and the
+* transient start that ngspice falls back on left the bias bank in its state with no current (vcn
+* near 0.1 V), where no amplifier decides. 1000 iterations let source stepping finish.
+option itl1=1000
 let tstop = first_edge - 0.1n
 stop when time > $&tstop
 tran 100p 10u 0 250p
+let level = v(column_drive)[length(time)-1]
+let supply = v(vdd)[length(time)-1]
 while step < steps
   let tmp = time[length(time)-1] - tstop
   if (tmp < 0) | (tmp > 0.1n)

@@ -180,6 +180,10 @@ proc measure::amplifiers {folder header netlist level_mv} {
 # Offsets in mV from the "trip INDEX OFFSET WIDTH" lines of the bisection. A run
 # that closed no bracket prints none, and fails here.
 proc measure::trip_offsets {log count} {
+    set open [regexp -all -line {^bracket of sense amplifier \d+ never closed} $log]
+    if {$open > 0} {
+        error "the bisection closed no bracket for $open of $count sense amplifiers"
+    }
     lmap trip [read_indexed $log trip $count 2] {lindex $trip 0}
 }
 

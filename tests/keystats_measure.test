@@ -35,6 +35,10 @@ test indexed-short {a line without its value fails} -body {
 
 test trips-none {a bisection that printed no trip points fails} -body {
     measure::trip_offsets "bracket of sense amplifier 0 never closed\nkeystats_sa: no trip points\n" 1
+} -returnCodes error -result {the bisection closed no bracket for 1 of 1 sense amplifiers}
+
+test trips-missing {a log without trip points or their reason fails} -body {
+    measure::trip_offsets "trip 1 2.5 40\n" 2
 } -returnCodes error -result {no trip 0 in the log}
 
 # Statistics of the regression
@@ -135,10 +139,10 @@ test bisection-known {each amplifier's own offset, within the bisection's resolu
 
 test bisection-outside {an offset beyond the bracket leaves the run without trip points} -body {
     stand_in_offsets outside {5 95}
-} -returnCodes error -result {no trip 0 in the log}
+} -returnCodes error -result {the bisection closed no bracket for 1 of 2 sense amplifiers}
 
 test bisection-inverted {an inverted decision closes no bracket} -body {
     stand_in_offsets inverted {5 -5} -1
-} -returnCodes error -result {no trip 0 in the log}
+} -returnCodes error -match glob -result {the bisection closed no bracket for * of 2 sense amplifiers}
 
 cleanupTests
