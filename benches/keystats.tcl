@@ -28,7 +28,7 @@ proc figures {} {
     # At typical both headers simulate alike. The cells are run under both and must
     # agree exactly, and the rest is then not run twice.
     if {[measure::header_text $header] eq [measure::header_text $typical_header]} {
-        set typical_levels [measure::cells [file join $folder typical] $typical_header $netlist]
+        set typical_levels [lindex [measure::cells [file join $folder typical] $typical_header $netlist] 0]
         set largest 0.0
         foreach a [dict get $corner levels] b $typical_levels {
             set largest [expr {max($largest, abs($a - $b))}]

@@ -21,10 +21,14 @@ rcol_hold col 0 1g
 
 .control
 set num_threads=1
-save vdd @SAVED@
+save vdd vbn vcn @SAVED@
 op
 let supply_mv = v(vdd)*1000
+let vbn_mv = v(vbn)*1000
+let vcn_mv = v(vcn)*1000
 echo "supply_mv = $&supply_mv"
+echo "vbn_mv = $&vbn_mv"
+echo "vcn_mv = $&vcn_mv"
 let count = @COUNT@
 let index = 0
 while index < count

@@ -17,9 +17,15 @@ vcolumn column_drive 0 0.4
 * output resistance of about 100 kohm and its wire.
 @SENSE_AMPLIFIERS@
 
+* The bias bank's operating point from the cells' deck, whose bank draws the same mismatch. The bank
+* also has a state with no current (vcn near 0.1 V), where no amplifier decides. With 16 amplifiers
+* at slow_cold the operating point failed and the transient start that ngspice falls back on landed
+* there, so the bank is started from its own levels and checked against them below.
+.nodeset v(vbn)=@VBN@ v(vcn)=@VCN@
+
 .control
 set num_threads=1
-save vdd column_drive clk @SAVED@
+save vdd vcn column_drive clk @SAVED@
 
 * Every step takes one clock period. Just before the rising edge the input difference of each
 * amplifier is read, 4 ns after the falling edge its latched decision, and then every input source
@@ -44,16 +50,18 @@ let step = 0
 let tstop = 0
 
 option trtol=7 reltol=5e-4
-
-* With 16 amplifiers at slow_cold the operating point ran out of the default 100 iterations, and the
-* transient start that ngspice falls back on left the bias bank in its state with no current (vcn
-* near 0.1 V), where no amplifier decides. 1000 iterations let source stepping finish.
 option itl1=1000
 let tstop = first_edge - 0.1n
 stop when time > $&tstop
 tran 100p 10u 0 250p
 let level = v(column_drive)[length(time)-1]
 let supply = v(vdd)[length(time)-1]
+let tmp = abs(v(vcn)[length(time)-1] - @VCN@)
+if tmp > 5m
+  let tmp = 1000*v(vcn)[length(time)-1]
+  echo "bias bank: vcn at $&tmp mV, not at @VCN@ V"
+  let valid = 0
+end
 while step < steps
   let tmp = time[length(time)-1] - tstop
   if (tmp < 0) | (tmp > 0.1n)

@@ -125,7 +125,7 @@ proc measure::cells_body {count} {
     bench::body keystats_cells.sp [list @CELLS@ [join $lines \n] @SAVED@ [join $saved] @COUNT@ $count]
 }
 
-proc measure::amplifiers_body {count steps bracket_mv level_mv} {
+proc measure::amplifiers_body {count steps bracket_mv level_mv vbn_mv vcn_mv} {
     set lines {}
     set saved {}
     for {set index 0} {$index < $count} {incr index} {
@@ -144,6 +144,7 @@ proc measure::amplifiers_body {count steps bracket_mv level_mv} {
     }
     bench::body keystats_sa.sp [list @SENSE_AMPLIFIERS@ [join $lines \n] @SAVED@ [join $saved] \
         @COUNT@ $count @STEPS@ $steps @BRACKET@ [expr {$bracket_mv / 1e3}] \
+        @VBN@ [expr {$vbn_mv / 1e3}] @VCN@ [expr {$vcn_mv / 1e3}] \
         "vcolumn column_drive 0 0.4" "vcolumn column_drive 0 [expr {$level_mv / 1e3}]"]
 }
 
@@ -160,26 +161,29 @@ proc measure::run_deck {folder name title header netlist body} {
     bench::run $folder $name $title [list $header $netlist] [bench::for_netlist $body $netlist]
 }
 
-# Cell levels under one header, in mV
+# Cell levels under one header, and the bias bank's vbn and vcn, in mV
 proc measure::cells {folder header netlist} {
     variable cells
     set log [run_deck [file join $folder cells] run "keystats cells" $header $netlist [cells_body $cells]]
-    read_indexed $log level $cells
+    list [read_indexed $log level $cells] [conversion::log_value $log vbn_mv] [conversion::log_value $log vcn_mv]
 }
 
 # Trip points of the sense amplifiers at the column level given, as offsets in mV
-proc measure::amplifiers {folder header netlist level_mv} {
+proc measure::amplifiers {folder header netlist level_mv vbn_mv vcn_mv} {
     variable amplifiers
     variable steps
     variable bracket_mv
-    set body [amplifiers_body $amplifiers $steps $bracket_mv $level_mv]
+    set body [amplifiers_body $amplifiers $steps $bracket_mv $level_mv $vbn_mv $vcn_mv]
     set log [run_deck [file join $folder amplifiers] run "keystats sense amplifiers" $header $netlist $body]
     trip_offsets $log $amplifiers
 }
 
 # Offsets in mV from the "trip INDEX OFFSET WIDTH" lines of the bisection. A run
-# that closed no bracket prints none, and fails here.
+# that closed no bracket, or whose bias bank did not start, prints none and fails here.
 proc measure::trip_offsets {log count} {
+    if {[regexp -line {^bias bank: .*$} $log line]} {
+        error $line
+    }
     set open [regexp -all -line {^bracket of sense amplifier \d+ never closed} $log]
     if {$open > 0} {
         error "the bisection closed no bracket for $open of $count sense amplifiers"
@@ -217,8 +221,8 @@ proc measure::noise {folder header netlist} {
 
 # Every block figure under one header
 proc measure::header_figures {folder header netlist} {
-    set levels [cells $folder $header $netlist]
-    set offsets [amplifiers $folder $header $netlist [mean $levels]]
+    lassign [cells $folder $header $netlist] levels vbn vcn
+    set offsets [amplifiers $folder $header $netlist [mean $levels] $vbn $vcn]
     lassign [ramp $folder $header $netlist] step start
     lassign [noise $folder $header $netlist] cell amplifier ramp
     dict create levels $levels offsets $offsets step_mv $step start_mv $start \

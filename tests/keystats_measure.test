@@ -111,14 +111,14 @@ test model-figures {figures in mV, named after the model} -body {
 
 # The bisection of keystats_sa on stand-in comparators with known offsets
 
-proc stand_in_offsets {name offsets {polarity 1}} {
+proc stand_in_offsets {name offsets {polarity 1} {vcn_mv 400}} {
     set folder [file join [temporaryDirectory] keystats_$name]
     file mkdir $folder
     set header [file join $folder header.spice]
     set handle [open $header w]
     puts $handle [kit::header tt 1.2 27 "" typ [kit::spice_options [file join $measure::root signoff potresidue.toml]]]
     close $handle
-    set body [measure::amplifiers_body [llength $offsets] $measure::steps $measure::bracket_mv 400]
+    set body [measure::amplifiers_body [llength $offsets] $measure::steps $measure::bracket_mv 400 200 $vcn_mv]
     set index 0
     foreach offset $offsets {
         regsub -line "^(xsa$index .* sense_amp)\$" $body "\\1 offset=[expr {$offset / 1e3}] polarity=$polarity" body
@@ -144,5 +144,9 @@ test bisection-outside {an offset beyond the bracket leaves the run without trip
 test bisection-inverted {an inverted decision closes no bracket} -body {
     stand_in_offsets inverted {5 -5} -1
 } -returnCodes error -match glob -result {the bisection closed no bracket for * of 2 sense amplifiers}
+
+test bisection-bias {a bias bank away from the cells' deck fails the run} -body {
+    stand_in_offsets bias {5 -5} 1 300
+} -returnCodes error -result {bias bank: vcn at 400 mV, not at 0.3 V}
 
 cleanupTests
