@@ -17,11 +17,12 @@ vcolumn column_drive 0 0.4
 * output resistance of about 100 kohm and its wire.
 @SENSE_AMPLIFIERS@
 
-* The bias bank's operating point from the cells' deck, whose bank draws the same mismatch. The bank
-* also has a state with no current (vcn near 0.1 V), where no amplifier decides. With 16 amplifiers
-* at slow_cold the operating point failed and the transient start that ngspice falls back on landed
-* there, so the bank is started from its own levels and checked against them below.
-.nodeset v(vbn)=@VBN@ v(vcn)=@VCN@
+* The bias bank also has a state with no current (vcn near 0.1 V, iref above vdd), where no amplifier
+* decides. With 16 amplifiers at slow_cold the operating point failed, and the transient start that
+* ngspice falls back on landed there, nodesets or not. So the operating point holds vbn and vcn at the
+* levels of the cells' deck, whose bank draws the same mismatch, and the transient releases them.
+* The run fails below if vcn has moved away.
+.ic v(vbn)=@VBN@ v(vcn)=@VCN@
 
 .control
 set num_threads=1
