@@ -29,8 +29,8 @@ set num_threads=1
 save vdd vcn column_drive clk @SAVED@
 
 * Every step takes one clock period. Just before the rising edge the input difference of each
-* amplifier is read, 4 ns after the falling edge its latched decision, and then every input source
-* is set to the middle of its own bracket for the next edge. The bracket closes on the read
+* amplifier is read, 4 ns after the falling edge its latched decision, and then every inp source is
+* set to the column's present level plus the middle of its own bracket for the next edge. The bracket closes on the read
 * difference rather than on the level asked for, so that settling and kickback left on either
 * input cannot bias the trip point. An exact 'stop when time =' can be skipped, so every stop is a
 * 'time >' one and a missed stop leaves the run without figures.
@@ -50,6 +50,8 @@ let supply = 0
 let step = 0
 let tstop = 0
 
+* Looser tolerances than the project's, as in sa_resolve, since no decision is timed here. The 16
+* latches at rest make the operating point slow to converge, hence the higher iteration limit.
 option trtol=7 reltol=5e-4
 option itl1=1000
 let tstop = first_edge - 0.1n
@@ -66,6 +68,7 @@ end
 while step < steps
   let tmp = time[length(time)-1] - tstop
   if (tmp < 0) | (tmp > 0.1n)
+    echo "missed the stop at $&tstop s"
     let valid = 0
   end
   let index = 0
@@ -82,6 +85,7 @@ while step < steps
   resume
   let tmp = time[length(time)-1] - tstop
   if (tmp < 0) | (tmp > 0.1n)
+    echo "missed the stop at $&tstop s"
     let valid = 0
   end
   let half = supply/2

@@ -189,7 +189,9 @@ proc keystats::ones_fraction {keys {masks ""}} {
     expr {100.0 * $ones / $kept}
 }
 
-# Every figure of one corner from the model's files in `folder`
+# Every figure of one corner from the model's files in `folder`. Uniqueness and
+# ones fraction are those of the keys read at the corner, the unmasked bits are
+# those of the enrolment, and reliability compares the read with the enrolment.
 proc keystats::figures {folder bits instances} {
     foreach name {enrol_key enrol_mask read_key read_mask direct_enrol direct_read} {
         set $name [read_keys [file join $folder $name.txt] $bits $instances]
@@ -198,18 +200,18 @@ proc keystats::figures {folder bits instances} {
     lassign [masked_reliability $enrol_key $enrol_mask $read_key] masked masked_worst kept
     lassign [mean_and_worst [reliabilities $direct_enrol $direct_read]] direct_mean direct_worst
     dict create \
-        uniqueness_pct [uniqueness $enrol_key] \
+        uniqueness_pct [uniqueness $read_key] \
         raw_reliability_pct $raw_mean \
         raw_reliability_worst_pct $raw_worst \
         masked_reliability_pct $masked \
         masked_reliability_worst_pct $masked_worst \
         unmasked_bits_pct $kept \
-        ones_pct [ones_fraction $enrol_key] \
-        ones_unmasked_pct [ones_fraction $enrol_key $enrol_mask] \
-        direct_uniqueness_pct [uniqueness $direct_enrol] \
+        ones_pct [ones_fraction $read_key] \
+        ones_unmasked_pct [ones_fraction $read_key $enrol_mask] \
+        direct_uniqueness_pct [uniqueness $direct_read] \
         direct_raw_reliability_pct $direct_mean \
         direct_raw_reliability_worst_pct $direct_worst \
-        direct_ones_pct [ones_fraction $direct_enrol]
+        direct_ones_pct [ones_fraction $direct_read]
 }
 
 # One table, a corner a row: this readout beside the direct sense amplifier

@@ -158,7 +158,9 @@ test read-keys-missing {a missing file fails} -body {
     keystats::read_keys [file join $cases no_such_keys.txt] 8
 } -returnCodes error -match glob -result {no keys at *}
 
-# Figures of a model folder, known keys: enrolment 1100 and 1010, reads 1101 and 1010
+# Figures of a model folder, known keys: enrolment 1100 and 1010, reads 1101 and
+# 1010, so the reads are 3 bits apart and hold 5 ones. The direct reads 0111 and
+# 0011 are 1 bit apart.
 
 test figures-folder {every figure from the model's files} -setup {
     set folder [file join $cases model_case]
@@ -177,7 +179,7 @@ test figures-folder {every figure from the model's files} -setup {
                unmasked_bits_pct ones_pct ones_unmasked_pct direct_uniqueness_pct direct_raw_reliability_worst_pct direct_ones_pct} {
         format %.2f [dict get $figures $name]
     }
-} -result {50.00 87.50 75.00 100.00 75.00 50.00 50.00 50.00 75.00 50.00}
+} -result {75.00 87.50 75.00 100.00 75.00 62.50 50.00 25.00 75.00 62.50}
 
 test figures-folder-missing {a folder without a read fails} -setup {
     set folder [file join $cases model_case_missing]
