@@ -70,16 +70,16 @@ proc main {argv} {
     }
     set threshold [dict get $figures typ model_threshold_counts]
     set model [file join $folder model typ]
-    set handle [open [file join $model enrol_key.txt]]
+    set handle [open [file join $model read_key.txt]]
     set bits [string length [gets $handle]]
     close $handle
-    set enrolled [keystats::read_keys [file join $model enrol_key.txt] $bits]
-    set instances [llength $enrolled]
-    set direct [keystats::read_keys [file join $model direct_enrol.txt] $bits $instances]
+    set keys [keystats::read_keys [file join $model read_key.txt] $bits]
+    set instances [llength $keys]
+    set direct [keystats::read_keys [file join $model direct_read.txt] $bits $instances]
 
     set work [file join $root build keystats plot]
     file mkdir $work
-    set this_data [write_data [file join $work distances.dat] [histogram [keystats::pair_distances $enrolled]]]
+    set this_data [write_data [file join $work distances.dat] [histogram [keystats::pair_distances $keys]]]
     set direct_data [write_data [file join $work direct_distances.dat] [histogram [keystats::pair_distances $direct]]]
 
     set rows {}
@@ -98,32 +98,34 @@ proc main {argv} {
     puts $handle "set terminal pngcairo size 800,500 font 'sans,9'
 set output '[file join $root doc plots keystats.png]'
 set termoption noenhanced
-set multiplot layout 1,3 title 'Key statistics of the model, $instances instances of $bits bits, enrolled at typ (make keystats, build/keystats/$run, threshold $threshold counts)'
+set multiplot layout 1,3 title 'Model keys, $instances instances of $bits bits, threshold $threshold counts (make keystats, $run)'
 set grid
-set key top left
 set title 'Inter-instance Hamming distance, typ'
 set xlabel 'distance (bits)'
 set ylabel 'pairs of instances'
+set xrange \[[expr {$bits / 2 - $bits / 5}]:[expr {$bits / 2 + $bits / 5}]\]
+set key top left samplen 1 spacing 1.2
 set style fill transparent solid 0.4 noborder
 plot '$this_data' using 1:2 with boxes lc rgb '#1f77b4' title 'this readout', \\
-     '$direct_data' using 1:2 with boxes lc rgb '#d62728' title 'direct sense amplifier'
-set title 'Ones fraction (%)'
+     '$direct_data' using 1:2 with boxes lc rgb '#d62728' title 'direct'
+set autoscale x
 set xlabel ''
 set ylabel ''
 set style data histogram
 set style histogram clustered gap 1
 set style fill solid 0.8 noborder
+set key outside below vertical samplen 1
+set xtics font ',8'
+set title 'Ones fraction (%)'
 set yrange \[40:60\]
-set key top left
-plot '$corner_data' using 2:xtic(1) title 'this readout, all bits', \\
-     '' using 3 title 'this readout, unmasked', \\
-     '' using 4 title 'direct'
-set title 'Reliability against typical enrolment (%)'
-set yrange \[90:100.5\]
-set key bottom left
-plot '$corner_data' using 5:xtic(1) title 'this readout, masked', \\
-     '' using 6 title 'this readout, worst raw', \\
-     '' using 7 title 'direct, worst raw'
+plot '$corner_data' using 2:xtic(1) lc rgb '#1f77b4' title 'this readout, all bits', \\
+     '' using 3 lc rgb '#7fb2d9' title 'this readout, unmasked', \\
+     '' using 4 lc rgb '#d62728' title 'direct'
+set title 'Reliability against typ enrolment (%)'
+set yrange \[88:100.5\]
+plot '$corner_data' using 5:xtic(1) lc rgb '#1f77b4' title 'this readout, masked', \\
+     '' using 6 lc rgb '#7fb2d9' title 'this readout, worst raw', \\
+     '' using 7 lc rgb '#d62728' title 'direct, worst raw'
 unset multiplot"
     close $handle
     exec gnuplot $script
