@@ -227,7 +227,7 @@ proc keystats::table {corners results threshold} {
         set row [list $corner]
         foreach name {uniqueness_pct raw_reliability_worst_pct masked_reliability_pct ones_pct ones_unmasked_pct
                       direct_uniqueness_pct direct_raw_reliability_worst_pct direct_ones_pct} {
-            lappend row [format %.2f [dict get $figures $name]]
+            lappend row [format %.3f [dict get $figures $name]]
         }
         lappend lines [format $format {*}$row]
     }

@@ -305,13 +305,17 @@ proc measure::build_model {folder} {
     return $image
 }
 
-# The model's keys in `folder`; returns the CPU seconds that vvp took
+# The model's keys in `folder`, with its arguments kept beside them; returns the
+# seconds that vvp took, by the wall clock
 proc measure::run_model {image folder instances bits seed threshold arguments} {
     file mkdir $folder
     set plusargs [list +instances=$instances +bits=$bits +seed=$seed +threshold=$threshold +out=$folder]
     dict for {name value} $arguments {
         lappend plusargs +$name=[format %.9g $value]
     }
+    set handle [open [file join $folder arguments.txt] w]
+    puts $handle [join $plusargs \n]
+    close $handle
     set started [clock milliseconds]
     if {[catch {exec vvp -n $image {*}$plusargs 2>@1} output]} {
         error "the model failed: [lindex [split [string trim $output] \n] 0]"
