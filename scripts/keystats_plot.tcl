@@ -69,6 +69,7 @@ proc main {argv} {
         }
     }
     set threshold [dict get $figures typ model_threshold_counts]
+    set seed [dict get $figures typ model_seed]
     set model [file join $folder model typ]
     set handle [open [file join $model read_key.txt]]
     set bits [string length [gets $handle]]
@@ -92,13 +93,12 @@ proc main {argv} {
     }
     set corner_data [write_data [file join $work corners.dat] $rows]
 
-    set run [file tail $folder]
     set script [file join $work keystats.gp]
     set handle [open $script w]
     puts $handle "set terminal pngcairo size 800,500 font 'sans,9'
 set output '[file join $root doc plots keystats.png]'
 set termoption noenhanced
-set multiplot layout 1,3 title 'Model keys, $instances instances of $bits bits, threshold $threshold counts (make keystats, $run)'
+set multiplot layout 1,3 title 'Model keys, $instances instances of $bits bits, threshold $threshold counts (make keystats, mismatch seed $seed)'
 set grid
 set title 'Inter-instance Hamming distance, typ'
 set xlabel 'distance (bits)'

@@ -137,6 +137,7 @@ proc keystats_run::main {argv} {
             lappend lines "$corner $name $value"
         }
         lappend lines "$corner model_seconds [format %.1f $seconds]"
+        lappend lines "$corner model_seed $seed"
         dict for {name value} $statistics {
             lappend lines "$corner $name [format %.4f $value]"
         }
