@@ -6,7 +6,7 @@ SWEEP_JOBS ?= 2
 SWEEP_WORK := build/sweeps
 
 CROSSING_CORNERS := ff_hot_low ss_cold_high sf_cold_low fs_cold_low sf_hot_high fs_hot_high ss_bcs_cold_low ff_wcs_hot_high
-CROSSING_BENCHES := array_dc ramp amp_loop sa_resolve
+CROSSING_BENCHES := array_dc ramp amp_loop sa_resolve bank_startup
 
 # 20 column seeds at typical, and IREF in five steps of 1 % (design review R4)
 COLUMN_SAMPLES ?= 20

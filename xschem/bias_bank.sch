@@ -196,3 +196,30 @@ C {lab_pin.sym} 400 -420 0 1 {name=l97 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 500 -450 0 0 {name=CPC model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 500 -480 0 1 {name=l98 lab=vcn}
 C {lab_pin.sym} 500 -420 0 1 {name=l99 lab=vss}
+T {start-up} 1760 -1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -1150 0 0 {name=MSUP l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1820 -1180 0 1 {name=l100 lab=vdd}
+C {lab_pin.sym} 1780 -1150 0 0 {name=l101 lab=vss}
+C {lab_pin.sym} 1820 -1120 0 1 {name=l102 lab=su}
+C {lab_pin.sym} 1820 -1150 0 1 {name=l103 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -900 0 0 {name=MSUS l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1820 -930 0 1 {name=l104 lab=su}
+C {lab_pin.sym} 1780 -900 0 0 {name=l105 lab=vcn}
+C {lab_pin.sym} 1820 -870 0 1 {name=l106 lab=vss}
+C {lab_pin.sym} 1820 -900 0 1 {name=l107 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 -900 0 0 {name=MSUK l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1980 -930 0 1 {name=l108 lab=pg}
+C {lab_pin.sym} 1940 -900 0 0 {name=l109 lab=su}
+C {lab_pin.sym} 1980 -870 0 1 {name=l110 lab=vss}
+C {lab_pin.sym} 1980 -900 0 1 {name=l111 lab=vss}
+T {The cascode-gate loop (vcn, MOC, pg, MPC, MDC)
+also rests with no current. While vcn is low, MSUS
+is off, MSUP pulls su up and MSUK draws the PMOS
+mirror on. Once vcn is up, MSUS holds su near vss
+against the few nA of MSUP, and MSUK is off.} 1760 -820 0 0 0.2 0.2 {}
