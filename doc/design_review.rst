@@ -319,3 +319,39 @@ change against the specification, by arithmetic only.
 The same reading cleared the clocked tail's kick into vbn and vcn (about
 40 uV on vcn, the same in both counts), a dead IREF (both counts at 0 or 511,
 so the bit is masked), the reference branch's own headroom, and the power.
+
+Found while building the model and the key statistics
+-----------------------------------------------------
+
+The key-statistics deck runs 16 sense amplifiers from one bias bank, and its
+operating point at slow_cold showed a case that the architecture had missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The bias bank's cascode gate closes a loop: vcn comes from MDC, fed by
+       MPC from the PMOS mirror, whose current flows through MOC with its
+       gate on vcn. With vcn low nothing conducts, so the bank also rests
+       with no current. The deck of 16 sense amplifiers at slow_cold (seed 1,
+       schematic) fell into that state when ngspice's operating point
+       failed, with vcn at 0.114 V, and no amplifier decided. From rest, the
+       bank without a start-up circuit took about 100 us to settle at
+       slow_cold and drew 13.8 uA in the ramp sink after 10 us. The
+       architecture had listed no self-biased block, so no start-up row was
+       locked.
+     - high
+     - A start-up circuit: while vcn is low, MSUS is off, MSUP pulls its
+       drain up and MSUK draws current from the PMOS mirror's gate. Once vcn
+       is up MSUS holds MSUK's gate within 0.6 mV of vss. MSUK's leakage is
+       at most 1.6 nA (fast_hot), 0.4 % of the mirror.
+     - bank_startup (power-up from rest, every node at 0 V): the sink settles
+       within 2 % of its operating point after 25, 48 and 4 us at typ,
+       slow_cold and fast_hot, and at every crossing of make crossings. No
+       locked row judges it, so it stays in signoff/pending.
