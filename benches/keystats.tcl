@@ -58,7 +58,6 @@ if {[catch figures result]} {
     puts stderr "keystats: $result"
     exit 1
 }
-puts "keystats: the ramp's latency is taken as 0 until the model's block figures measure it"
 dict for {name value} $result {
     puts "$name = $value"
 }

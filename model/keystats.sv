@@ -5,6 +5,8 @@
 // of 8 pairs, and each column has its own sense amplifier, whose offset cancels in this readout and
 // sets the bit of the direct readout. Cells and offsets move to the corner by the slope and residual
 // measured between that corner and typical, with a fixed residual draw for every cell and column.
+// The counted readout's trip point sits at sa_resolve's offset and slope about its reference level,
+// and each column's amplifier moves it by its own draw about the amplifiers' mean.
 
 // Gaussian draws come from $dist_normal, whose 32-bit seed steps like a congruential generator, so
 // neighbouring seeds give nearly the same first draws. Every stream therefore starts from a seed
@@ -47,8 +49,10 @@ module keystats;
 
   real cell_mean_typ, cell_sigma_typ, offset_mean_typ, offset_sigma_typ;
   real start_typ, step_typ, latency_typ, noise_typ, direct_noise_typ;
+  real sense_offset_typ, sense_ref_typ, trip_slope_typ;
   real cell_mean, cell_slope, cell_residual, offset_mean, offset_slope, offset_residual;
   real start, step, latency, noise, direct_noise;
+  real sense_offset, sense_ref, trip_slope;
 
   function automatic real real_argument(string name);
     real value;
@@ -102,6 +106,9 @@ module keystats;
     latency_typ = real_argument("latency_typ");
     noise_typ = real_argument("noise_typ");
     direct_noise_typ = real_argument("direct_noise_typ");
+    sense_offset_typ = real_argument("sense_offset_typ");
+    sense_ref_typ = real_argument("sense_ref_typ");
+    trip_slope_typ = real_argument("trip_slope_typ");
     cell_mean = real_argument("cell_mean");
     cell_slope = real_argument("cell_slope");
     cell_residual = real_argument("cell_residual");
@@ -113,21 +120,28 @@ module keystats;
     latency = real_argument("latency");
     noise = real_argument("noise");
     direct_noise = real_argument("direct_noise");
+    sense_offset = real_argument("sense_offset");
+    sense_ref = real_argument("sense_ref");
+    trip_slope = real_argument("trip_slope");
     if (step_typ <= 0.0 || step <= 0.0 || cell_sigma_typ <= 0.0 || offset_sigma_typ < 0.0
         || cell_residual < 0.0 || offset_residual < 0.0 || noise_typ < 0.0 || noise < 0.0
-        || direct_noise_typ < 0.0 || direct_noise < 0.0 || latency_typ < 0.0 || latency < 0.0)
-      $fatal(1, "keystats: a step or sigma is not positive, or a noise or latency is negative");
+        || direct_noise_typ < 0.0 || direct_noise < 0.0)
+      $fatal(1, "keystats: a step or sigma is not positive, or a noise is negative");
+    if (trip_slope_typ <= -1.0 || trip_slope <= -1.0)
+      $fatal(1, "keystats: a trip-point slope of %g or %g does not follow the level", trip_slope_typ, trip_slope);
 
     typical = new;
     corner = new;
     typical.start_v = start_typ;
     typical.step_v = step_typ;
     typical.latency = latency_typ;
-    typical.ref_v = cell_mean_typ;
+    typical.ref_v = sense_ref_typ;
+    typical.slope = trip_slope_typ;
     corner.start_v = start;
     corner.step_v = step;
     corner.latency = latency;
-    corner.ref_v = cell_mean;
+    corner.ref_v = sense_ref;
+    corner.slope = trip_slope;
 
     enrol_key = open_output("enrol_key.txt");
     enrol_mask = open_output("enrol_mask.txt");
@@ -167,7 +181,7 @@ module keystats;
         corner_b = cell_mean + cell_slope * (level_b - cell_mean_typ) + cell_residual * `NORMAL(cell_residuals);
 
         // enrolment at typical
-        typical.offset_v = offset_typ[column];
+        typical.offset_v = sense_offset_typ + offset_typ[column] - offset_mean_typ;
         noise_a = noise_typ * `NORMAL(enrol_noise);
         noise_b = noise_typ * `NORMAL(enrol_noise);
         noise_direct = direct_noise_typ * `NORMAL(enrol_noise);
@@ -178,7 +192,7 @@ module keystats;
         $fwrite(direct_enrol, "%0d", direct_bit(level_a, level_b, offset_typ[column], noise_direct));
 
         // read at the corner, with noise of its own
-        corner.offset_v = offset_corner[column];
+        corner.offset_v = sense_offset + offset_corner[column] - offset_mean;
         noise_a = noise * `NORMAL(read_noise);
         noise_b = noise * `NORMAL(read_noise);
         noise_direct = direct_noise * `NORMAL(read_noise);

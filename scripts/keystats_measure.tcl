@@ -4,6 +4,7 @@ source [file join [file dirname [file normalize [info script]]] bench.tcl]
 source [file join [file dirname [file normalize [info script]]] conversion.tcl]
 source [file join [file dirname [file normalize [info script]]] noise_post.tcl]
 source [file join [file dirname [file normalize [info script]]] keystats.tcl]
+source [file join [file dirname [file normalize [info script]]] model_figures.tcl]
 
 namespace eval measure {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -191,20 +192,46 @@ proc measure::trip_offsets {log count} {
     lmap trip [read_indexed $log trip $count 2] {lindex $trip 0}
 }
 
-# Ramp step and start level, with the ramp bench's own deck and step code
+# Ramp start level, step and latency of the ramp deck's run, in volts and periods
 proc measure::ramp {folder header netlist} {
-    variable root
     set run [file join $folder ramp]
-    set log [run_deck $run run "keystats ramp" $header $netlist [bench::body ramp.sp]]
-    set previous [array get ::env SIGNOFF_DIR]
-    set ::env(SIGNOFF_DIR) $run
-    set failed [catch {exec [info nameofexecutable] [file join $root scripts ramp_post.tcl] 2>@1} step]
-    unset ::env(SIGNOFF_DIR)
-    array set ::env $previous
-    if {$failed} {
-        error "the ramp's step could not be taken: [lindex [split $step \n] 0]"
+    run_deck $run run "keystats ramp" $header $netlist [bench::body ramp.sp]
+    set figures [model_figures::ramp $run]
+    dict create start_v [dict get $figures start_v] step_v [dict get $figures step_v] \
+        latency [dict get $figures latency]
+}
+
+# The sa_resolve deck with its driving cell's supply moved by shift volts, or with
+# the probe given in place of the measurement
+proc measure::sense_deck {shift {probe ""}} {
+    set supply "vcell vddcell 0 {vdd}"
+    set moved "vcell vddcell 0 {vdd+$shift}"
+    set measurement {.include $ROOT/benches/lib/sa_measure.spice}
+    set replacements [list $supply $moved]
+    if {$probe ne ""} {
+        lappend replacements $measurement $probe
     }
-    return [list [conversion::log_value $step step_mv] [conversion::log_value $log start_mv]]
+    set deck [bench::body sa_resolve.sp $replacements]
+    if {[string first $moved $deck] < 0} {
+        error "sa_resolve.sp has no line '$supply'"
+    }
+    if {$probe ne "" && [string first $probe $deck] < 0} {
+        error "sa_resolve.sp has no line '$measurement'"
+    }
+    return $deck
+}
+
+# Sense amplifier offset, reference level and trip-point slope from sa_resolve with
+# its cell moved to the level given. An operating point gives the cell's own level,
+# and the cell's supply then moves it about one for one. The reference is the level
+# that the full run measured.
+proc measure::sense {folder header netlist level_mv} {
+    set run [file join $folder sense]
+    set probe ".control\nset num_threads=1\nop\nlet cell_level_mv = v(col) * 1000\nprint cell_level_mv\n.endc"
+    set log [run_deck $run level "keystats sa_resolve cell level" $header $netlist [sense_deck 0 $probe]]
+    set shift [format %.6f [expr {($level_mv - [conversion::log_value $log cell_level_mv]) / 1e3}]]
+    run_deck $run run "keystats sa_resolve at [format %.1f $level_mv] mV" $header $netlist [sense_deck $shift]
+    model_figures::sense $run
 }
 
 # The three .noise estimates, in uV
@@ -223,28 +250,34 @@ proc measure::noise {folder header netlist} {
 proc measure::header_figures {folder header netlist} {
     lassign [cells $folder $header $netlist] levels vbn vcn
     set offsets [amplifiers $folder $header $netlist [mean $levels] $vbn $vcn]
-    lassign [ramp $folder $header $netlist] step start
-    lassign [noise $folder $header $netlist] cell amplifier ramp
-    dict create levels $levels offsets $offsets step_mv $step start_mv $start \
-        cell_noise_uv $cell amplifier_noise_uv $amplifier ramp_noise_uv $ramp
+    set sense [sense $folder $header $netlist [mean $levels]]
+    set ramp [ramp $folder $header $netlist]
+    lassign [noise $folder $header $netlist] cell amplifier ramp_noise
+    dict create levels $levels offsets $offsets ramp $ramp sense $sense \
+        cell_noise_uv $cell amplifier_noise_uv $amplifier ramp_noise_uv $ramp_noise
 }
 
 # The model's arguments, in volts, from the block figures at the corner and at
 # typical. The decision noise of one count is the three estimates together. The
 # direct readout decides once between two cells, so its noise is the comparator's
-# and both cells'. The ramp's latency is taken as 0 until it is measured.
+# and both cells'.
 proc measure::model_arguments {corner typical} {
     set cell [regression [dict get $typical levels] [dict get $corner levels]]
     set offset [regression [dict get $typical offsets] [dict get $corner offsets]]
     set arguments [dict create]
     foreach {name figures} [list _typ $typical "" $corner] {
-        dict with figures {
-            dict set arguments start$name [expr {$start_mv / 1e3}]
-            dict set arguments step$name [expr {$step_mv / 1e3}]
-            dict set arguments latency$name 0
-            dict set arguments noise$name [expr {[rss $cell_noise_uv $amplifier_noise_uv $ramp_noise_uv] / 1e6}]
-            dict set arguments direct_noise$name [expr {[rss $amplifier_noise_uv $cell_noise_uv $cell_noise_uv] / 1e6}]
-        }
+        set ramp [dict get $figures ramp]
+        set sense [dict get $figures sense]
+        dict set arguments start$name [dict get $ramp start_v]
+        dict set arguments step$name [dict get $ramp step_v]
+        dict set arguments latency$name [dict get $ramp latency]
+        dict set arguments sense_offset$name [dict get $sense offset_v]
+        dict set arguments sense_ref$name [dict get $sense ref_v]
+        dict set arguments trip_slope$name [dict get $sense slope]
+        lassign [lmap figure {cell_noise_uv amplifier_noise_uv ramp_noise_uv} {dict get $figures $figure}] \
+            cell_noise amplifier_noise ramp_noise
+        dict set arguments noise$name [expr {[rss $cell_noise $amplifier_noise $ramp_noise] / 1e6}]
+        dict set arguments direct_noise$name [expr {[rss $amplifier_noise $cell_noise $cell_noise] / 1e6}]
     }
     dict with cell {
         dict set arguments cell_mean_typ [expr {$mean_typ / 1e3}]
@@ -281,7 +314,14 @@ proc measure::model_figures {arguments threshold} {
         model_start_mv start 1e3
         model_step_typ_mv step_typ 1e3
         model_step_mv step 1e3
+        model_latency_typ latency_typ 1
         model_latency latency 1
+        model_offset_typ_mv sense_offset_typ 1e3
+        model_offset_mv sense_offset 1e3
+        model_ref_typ_mv sense_ref_typ 1e3
+        model_ref_mv sense_ref 1e3
+        model_trip_slope_typ_pct trip_slope_typ 100
+        model_trip_slope_pct trip_slope 100
         model_noise_estimate_typ_mv noise_typ 1e3
         model_noise_estimate_mv noise 1e3
         model_direct_noise_estimate_typ_mv direct_noise_typ 1e3

@@ -105,7 +105,6 @@ proc keystats_run::main {argv} {
     set netlist [file join $folder cells.spice]
     puts "Key statistics of $instances instances of $bits bits, mismatch seed $seed, threshold $threshold counts"
     puts "Run folder $folder"
-    puts "The ramp's latency is taken as 0 until the model's block figures measure it."
     flush stdout
 
     set image [measure::build_model [file join $folder model]]

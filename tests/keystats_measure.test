@@ -85,29 +85,86 @@ test rss-negative {a negative noise fails} -body {
 # The model's arguments: cells at typical 400, 420, 440 mV (sigma 20) move to
 # 300, 330, 360 at the corner (slope 1.5); offsets 1, -1, 3 move to 2, -2, 6.
 # Noise estimates 300, 400 and 1200 uV make 1.3 mV, and the direct readout's
-# 400 uV and twice 300 uV make 0.583 mV.
+# 400 uV and twice 300 uV make 0.583 mV. Ramp and sa_resolve figures pass through
+# in volts, periods and fractions.
+proc block_figures {levels offsets start step latency offset ref slope} {
+    dict create levels $levels offsets $offsets \
+        ramp [dict create start_v $start step_v $step latency $latency] \
+        sense [dict create offset_v $offset ref_v $ref slope $slope] \
+        cell_noise_uv 300 amplifier_noise_uv 400 ramp_noise_uv 1200
+}
+
 test model-arguments {units and formulas of the model's arguments} -body {
-    set typical [dict create levels {400 420 440} offsets {1 -1 3} step_mv 4 start_mv 1190 \
-        cell_noise_uv 300 amplifier_noise_uv 400 ramp_noise_uv 1200]
-    set corner [dict create levels {300 330 360} offsets {2 -2 6} step_mv 3.5 start_mv 1070 \
-        cell_noise_uv 300 amplifier_noise_uv 400 ramp_noise_uv 1200]
+    set typical [block_figures {400 420 440} {1 -1 3} 1.19 0.004 0.6 0.0021 0.421 -0.0011]
+    set corner [block_figures {300 330 360} {2 -2 6} 1.07 0.0035 0.85 -0.0043 0.332 0.012]
     set arguments [measure::model_arguments $corner $typical]
     lmap name {cell_mean_typ cell_sigma_typ cell_mean cell_slope cell_residual offset_mean_typ offset_slope
-               step_typ step start noise direct_noise latency} {
+               step_typ step start noise direct_noise latency_typ latency
+               sense_offset_typ sense_offset sense_ref_typ sense_ref trip_slope_typ trip_slope} {
         format %.6g [dict get $arguments $name]
     }
-} -result {0.42 0.02 0.33 1.5 0 0.001 2 0.004 0.0035 1.07 0.0013 0.000583095 0}
+} -result {0.42 0.02 0.33 1.5 0 0.001 2 0.004 0.0035 1.07 0.0013 0.000583095 0.6 0.85 0.0021 -0.0043 0.421 0.332 -0.0011 0.012}
 
-test model-figures {figures in mV, named after the model} -body {
+test model-figures {figures in mV, periods and %, named after the model} -body {
     set arguments [dict create cell_mean_typ 0.42 cell_sigma_typ 0.02 cell_mean 0.33 cell_slope 1.5 cell_residual 0.001 \
         offset_mean_typ 0.001 offset_sigma_typ 0.012 offset_mean 0.002 offset_slope 0.9 offset_residual 0.003 \
-        start_typ 1.19 start 1.07 step_typ 0.004 step 0.0035 latency_typ 0 latency 0 \
-        noise_typ 0.0013 noise 0.0012 direct_noise_typ 0.0006 direct_noise 0.0005]
+        start_typ 1.19 start 1.07 step_typ 0.004 step 0.0035 latency_typ 0.6 latency 0.85 \
+        noise_typ 0.0013 noise 0.0012 direct_noise_typ 0.0006 direct_noise 0.0005 \
+        sense_offset_typ 0.0021 sense_offset -0.0043 sense_ref_typ 0.421 sense_ref 0.332 \
+        trip_slope_typ -0.0011 trip_slope 0.012]
     set figures [measure::model_figures $arguments 3]
-    lmap name {model_cell_sigma_mv model_cell_slope model_step_mv model_offset_sigma_mv model_noise_estimate_mv model_threshold_counts} {
+    lmap name {model_cell_sigma_mv model_cell_slope model_step_mv model_offset_sigma_mv model_noise_estimate_mv
+               model_latency_typ model_latency model_offset_typ_mv model_offset_mv model_ref_typ_mv model_ref_mv
+               model_trip_slope_typ_pct model_trip_slope_pct model_threshold_counts} {
         dict get $figures $name
     }
-} -result {20 1.5 3.5 12 1.2 3}
+} -result {20 1.5 3.5 12 1.2 0.6 0.85 2.1 -4.3 421 332 -0.11 1.2 3}
+
+test model-figures-prefix {every printed parameter of the model has the model_ prefix} -body {
+    set arguments [dict create]
+    foreach name {cell_mean_typ cell_sigma_typ cell_mean cell_slope cell_residual offset_mean_typ offset_sigma_typ
+                  offset_mean offset_slope offset_residual start_typ start step_typ step latency_typ latency
+                  noise_typ noise direct_noise_typ direct_noise sense_offset_typ sense_offset sense_ref_typ
+                  sense_ref trip_slope_typ trip_slope} {
+        dict set arguments $name 1
+    }
+    lsort -unique [lmap name [dict keys [measure::model_figures $arguments 3]] {string range $name 0 5}]
+} -result model_
+
+test model-arguments-no-sense {block figures without sa_resolve's fail} -body {
+    set typical [block_figures {400 420 440} {1 -1 3} 1.19 0.004 0.6 0.0021 0.421 -0.0011]
+    set corner [dict remove $typical sense]
+    measure::model_arguments $corner $typical
+} -returnCodes error -match glob -result {*sense*}
+
+# The sa_resolve deck, moved and probed
+
+test sense-deck-shift {the driving cell's supply moves by the shift given} -body {
+    set deck [measure::sense_deck -0.012345]
+    list [regexp -line {^vcell vddcell 0 \{vdd\+-0.012345\}$} $deck] \
+        [regexp -line {^vcell vddcell 0 \{vdd\}$} $deck] \
+        [regexp -line {^\.include .*/benches/lib/sa_measure\.spice$} $deck]
+} -result {1 0 1}
+
+test sense-deck-probe {a probe takes the measurement's place} -body {
+    set deck [measure::sense_deck 0 "* probe"]
+    list [regexp -line {^\* probe$} $deck] [regexp {sa_measure} $deck] \
+        [regexp -line {^vcell vddcell 0 \{vdd\+0\}$} $deck]
+} -result {1 0 1}
+
+test sense-deck-missing {a deck without the cell's own supply line fails} -setup {
+    set saved $bench::root
+    set bench::root [file join [temporaryDirectory] sense_deck_root]
+    file mkdir [file join $bench::root benches]
+    set handle [open [file join $bench::root benches sa_resolve.sp] w]
+    puts $handle "sa_resolve\nvcell vddcell 0 1.2\n.include \$ROOT/benches/lib/sa_measure.spice\n.end"
+    close $handle
+} -body {
+    measure::sense_deck 0.01
+} -cleanup {
+    file delete -force $bench::root
+    set bench::root $saved
+} -returnCodes error -result {sa_resolve.sp has no line 'vcell vddcell 0 {vdd}'}
 
 # The bisection of keystats_sa on stand-in comparators with known offsets
 
