@@ -70,6 +70,8 @@ proc main {argv} {
     }
     set threshold [dict get $figures typ model_threshold_counts]
     set seed [dict get $figures typ model_seed]
+    set latency [format %.2f [dict get $figures typ model_latency]]
+    set slope [format %.2f [dict get $figures typ model_trip_slope_pct]]
     set model [file join $folder model typ]
     set handle [open [file join $model read_key.txt]]
     set bits [string length [gets $handle]]
@@ -98,7 +100,7 @@ proc main {argv} {
     puts $handle "set terminal pngcairo size 800,500 font 'sans,9'
 set output '[file join $root doc plots keystats.png]'
 set termoption noenhanced
-set multiplot layout 1,3 title 'Model keys, $instances instances of $bits bits, threshold $threshold counts (make keystats, mismatch seed $seed)'
+set multiplot layout 1,3 title \"Model keys, $instances instances of $bits bits, threshold $threshold counts (make keystats, mismatch seed $seed)\\nramp latency $latency periods, trip-point slope $slope % at typ\"
 set grid
 set title 'Inter-instance Hamming distance, typ'
 set xlabel 'distance (bits)'
