@@ -53,13 +53,15 @@ column:
 	@$(MAKE) --no-print-directory all
 	@tclsh scripts/run_column.tcl
 
-# datasheet plots from fresh runs at typical, outside CI
+# datasheet plots from fresh runs, outside CI: the column's at typical, the key statistics at every corner
 plots: plot-tools all
 	signoff sim signoff/potresidue.toml ramp --corner typ
 	signoff sim signoff/potresidue.toml amp_loop --corner typ
 	signoff sim signoff/potresidue.toml pair_dc --corner typ
 	signoff sim signoff/potresidue.toml column --corner typ
 	tclsh scripts/plots.tcl
+	$(MAKE) --no-print-directory keystats
+	tclsh scripts/keystats_plot.tcl
 
 plot-tools:
 	@command -v gnuplot > /dev/null || { echo "make plots: gnuplot is missing; on Debian it comes with the package gnuplot-nox (apt-get install gnuplot-nox)"; exit 1; }
