@@ -372,6 +372,52 @@ cost into the key statistics. The runs are ``signoff sim
 signoff/potresidue.toml sa_noise cell_noise ramp_noise --corner
 typ,slow_cold,fast_hot``, which CI does not make, since no row uses them.
 
+Model
+-----
+
+The model (model/column_model.sv) is real-number SystemVerilog and reads like
+the column's equations. A cell at level V trips the sense amplifier where the
+ramp passes
+
+    trip = V + offset + slope (V - V_ref) + noise
+
+and the ramp at the k-th decision of a count is V_start while k is within the
+latency, then V_start - step (k - latency). A count is the number of
+decisions above the trip point, N = ceil((V_start - trip)/step + latency),
+at least 0 and at most 511, and the residue is N_A - N_B with conv_ctrl's
+flags. The closed form gives the counts at once. The cycle form
+(column_cycle) makes the same decisions one clock period at a time and drives
+conv_ctrl in the logic's testbench. ``make test-model`` converts 1000 seeded
+pairs both ways, at the three corners' figures and at a wide set that
+overflows, and checks that the residues, the flags and each count's length
+are equal.
+
+Every figure of the model comes from a block simulation of the same run at
+the same corner, and each is printed under a name that starts with model_.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Block run
+   * - cell sigma and mean at typical, and the slope and residual sigma
+       that move a cell from typical to the corner
+     - 256 pixel cells, each its own mismatch draw, at the corner and at
+       typical with the same seed (keystats)
+   * - ramp start level, step and latency
+     - the ramp deck, fitted just before each clock edge
+   * - sense amplifier offset and trip-point slope
+     - sa_resolve at the pair's level (agree) or at the cells' mean level
+       (keystats)
+   * - offset sigma and its slope and residual to the corner, for the direct
+       readout
+     - 16 sense amplifiers, each its own draw, by a parallel bisection at the
+       corner and at typical
+   * - decision noise, a .noise estimate
+     - root sum of squares of sa_noise, cell_noise and ramp_noise
+
+@AGREE@
+
 Crossings
 ---------
 
@@ -394,76 +440,87 @@ and schematic bank, ramp and sense amplifier.
      - Phase margin (deg)
      - sa_resolve, 2 seeds (ns)
      - Tail margin (mV)
+     - Bank start-up, 2 seeds (us)
    * - ff, 1.08 V, 105 C
-     - 428.5
-     - 3.6e-7
+     - 427.9
+     - 4.1e-7
      - 4.298
-     - 34.4
+     - 33.7
      - 98.8
-     - 2.13 to 2.30
-     - -1.5 to 1.9
+     - 2.19 to 2.28
+     - 0.9 to 1.5
+     - 4 to 5
    * - ss, 1.32 V, -40 C
      - 562.7
-     - 3.9e-7
+     - 4.9e-7
      - 3.565
      - 47.3
      - 97.8
-     - 2.35 to 2.54
-     - 21.0 to 22.2
+     - 2.41 to 2.55
+     - 20.6 to 21.5
+     - 46 to 49
    * - sf, 1.08 V, -40 C
      - 416.2
-     - 3.6e-7
+     - 2.8e-7
      - 3.899
      - 40.7
      - 98.8
-     - 2.41 to 2.61
-     - 1.8 to 2.5
+     - 2.43 to 2.62
+     - 1.1 to 2.4
+     - 36 to 39
    * - fs, 1.08 V, -40 C
      - 363.6
-     - 2.8e-7
+     - 3.6e-7
      - 3.882
      - 32.6
      - 97.7
-     - 2.29 to 2.44
-     - 1.0 to 1.6
+     - 2.32 to 2.44
+     - -0.2 to 1.8
+     - 23 to 24
    * - sf, 1.32 V, 105 C
-     - 623.2
-     - 4.1e-7
-     - 3.910
+     - 623.1
+     - 4.9e-7
+     - 3.909
      - 59.6
      - 98.8
-     - 2.42 to 2.58
-     - 20.9 to 26.8
+     - 2.48 to 2.57
+     - 23.2 to 25.0
+     - 12 to 13
    * - fs, 1.32 V, 105 C
-     - 565.0
-     - 5.6e-7
+     - 564.7
+     - 4.1e-7
      - 3.900
-     - 50.9
+     - 51.1
      - 97.9
-     - 2.21 to 2.33
-     - 19.6 to 25.9
+     - 2.27 to 2.31
+     - 22.2 to 23.4
+     - 7 to 8
    * - ss, bcs passives, 1.08 V, -40 C
      - 342.7
-     - 3.2e-7
+     - 1.9e-7
      - 4.323
      - 41.8
      - 98.4
-     - 2.75 to 2.90
-     - -2.1 to -1.7
+     - 2.71 to 2.90
+     - -2.4 to -1.0
+     - 48 to 51
    * - ff, wcs passives, 1.32 V, 105 C
-     - 648.0
-     - 5.1e-7
+     - 647.4
+     - 7.2e-7
      - 3.544
-     - 47.0
-     - 98.0
-     - 2.42 to 2.56
-     - 25.6 to 33.1
+     - 47.4
+     - 98.1
+     - 2.49 to 2.53
+     - 28.4 to 30.1
+     - 3 to 4
 
 Level is the cells' nominal reset level, and the cascode margin is the worst
 vds - vdsat of the sink, the bank and the tail reference at the bottom of the
 cells' range, both from the ramp bench without mismatch. The tail margin is
 the sense amplifier's tail source at the driving cell's level in the two
-seeds. array_offset here is on the capacitance-only extraction.
+seeds. array_offset here is on the capacitance-only extraction. The bank's
+start-up is the time after power-up from rest until the ramp sink stays
+within 2 % of its operating point (bank_startup).
 
 Beyond this set, the ramp bench was also run at ss, sf and fs at 1.08 V and
 105 C in a trial configuration. There the bottom of the cells' range sits at
@@ -555,6 +612,32 @@ only 0.047 mV, because the rails are wide.
 
    The drawn array (top, 16 cells between two dummies) and its lower end
    (bottom), from the GDS by ``make layout-plot``.
+
+Control logic
+-------------
+
+conv_ctrl sequences the phases of the Operation table, counts with a 10-bit
+up/down counter (a guard bit above the 9-bit residue) and ends either count
+with a separate 9-bit phase timer. It registers dec only during the counts,
+from a register that reset clears, so an unknown latch state after power-up
+never reaches the counter. Its switch controls come straight from flip-flops.
+
+ctrl_bench (tb/ctrl_bench.sv) runs conv_ctrl in Icarus against the model's
+cycle form and compares every result with the closed form on the same draws.
+Its directed cases are those of design review R5, the threshold edges,
+overflow both ways through the guard bit and through the timer, counts of 0,
+510 and 511, back-to-back conversions, a start while busy, and resets in the
+up count, the down count and precharge, each followed by a clean conversion.
+Every output is checked for unknowns in every cycle from the first reset on,
+with dec unknown whenever no cell is selected.
+
+ctrl_flow (flow/) takes conv_ctrl through the kit's stock OpenROAD flow for
+sg13g2_stdcell at 100 MHz, repairing at the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners with a 5 % derate and a 0.1 ns hold margin,
+and then times the routed block at each corner with that corner's Liberty
+alone.
+
+@LOGIC@
 
 Budgets
 -------

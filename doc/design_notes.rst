@@ -329,6 +329,66 @@ Bench times in the wrong unit
 Benches and measurement code
 ----------------------------
 
+A latency shift hidden by the residue
+   The first test of the model's two forms compared only residues and flags.
+   A cycle form one period late went unnoticed except where a count
+   saturated, because a latency common to both counts cancels in the
+   residue. The test now also checks the length of each count on pre_n
+   (N + 2 cycles, or 512 when the timer ends it). A copy with the latency
+   raised by one period fails 982 of its 1000 pairs.
+
+Icarus and unknown concatenations
+   Icarus 13 returned $isunknown = 1 for an 11-bit concatenation of known
+   signals, while 10- and 12-bit ones read correctly, so every cycle was
+   flagged. The model's test sums $isunknown of each signal. Icarus also read
+   a part-select of a class property as unequal to an equal value, so the
+   property is copied into an int first.
+
+Plusargs that are not numbers
+   $value$plusargs with %f takes a word that is not a number as 0 with only
+   a warning. The agree model reads %s and checks $sscanf, and agree fails on
+   any warning in the model's output.
+
+$ROOT inside a replacement
+   bench::body fills in $ROOT before it applies replacements, so a
+   replacement that carried the sa_measure include left ngspice looking for
+   an environment variable ROOT. Only the lines that change are replaced.
+
+Bisection stalled on the column's kickback
+   The keystats bisection first closed its brackets on the level it asked
+   for, but the column (100 kohm and 0.55 pF) still carried the kickback of
+   earlier decisions, so the difference read was about 0.8 mV off and
+   brackets stayed up to 1.5 mV wide. Each inp is now set from the column's
+   present level plus the bracket's middle, and the bracket closes on the
+   difference read just before the clock edge.
+
+Bias bank at rest in the many-amplifier deck
+   With 16 sense amplifiers at slow_cold the operating point failed, and the
+   transient start that ngspice falls back on left the bias bank with no
+   current (vcn at 0.114 V), where no amplifier decided. That was a real
+   state of the bank, entered as K1 in the design review and fixed by a
+   start-up circuit. The deck still starts the bank from the cells' deck
+   levels and fails a run whose vcn has moved away.
+
+Model draws too slow
+   A splitmix64 and Box-Muller generator written in SystemVerilog took 55 to
+   72 s for 1000 instances of 256 bits, about 14 us a 64-bit word in
+   Icarus. The model draws from $dist_normal with each stream's seed mixed
+   once by splitmix64, since neighbouring $dist_normal seeds give nearly
+   equal first draws. That brought it to 24 s.
+
+Every block run twice at typical
+   The sign-off header ends in a blank line that kit::typical_of drops, so
+   the two headers compared unequal and every block ran twice at typical.
+   The comparison now ignores comments and blank lines.
+
+Typical figures taken for a corner
+   The model's arguments were first read inside one dict with over the
+   typical and corner figures, so a corner without sa_resolve figures would
+   have taken typical's. A test with the sense figures removed caught it,
+   and each argument is now read by name.
+
+
 Levels printed with six digits
    ngspice's echo prints six significant digits, so the array offset computed
    from echoed levels read 0 instead of the microvolts it is. The array bench
