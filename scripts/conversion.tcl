@@ -103,10 +103,11 @@ proc conversion::sample {times signal at} {
     return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
 }
 
-# Ramp fall in one clock period, fitted by least squares to the ramp sampled
-# at the same phase of each period (just before the rising edges), so the
-# kickback ripple repeats in every sample and drops out of the slope.
-proc conversion::ramp_step {times ramp edges low high {ahead 0.2e-9}} {
+# Straight line through the ramp sampled at the same phase of each period (just
+# before the rising edges), between low and high, fitted by least squares, so
+# the kickback ripple repeats in every sample and drops out of the slope.
+# Returns the intercept (V) and the slope (V/s).
+proc conversion::ramp_line {times ramp edges low high {ahead 0.2e-9}} {
     set sum_t 0.0
     set sum_v 0.0
     set sum_tt 0.0
@@ -114,7 +115,7 @@ proc conversion::ramp_step {times ramp edges low high {ahead 0.2e-9}} {
     set count 0
     foreach edge $edges {
         set at [expr {$edge - $ahead}]
-        if {$at < [lindex $times 0]} continue
+        if {$at < [lindex $times 0] || $at > [lindex $times end]} continue
         set value [sample $times $ramp $at]
         if {$value < $low || $value > $high} continue
         set sum_t [expr {$sum_t + $at}]
@@ -127,11 +128,17 @@ proc conversion::ramp_step {times ramp edges low high {ahead 0.2e-9}} {
         error "only $count ramp samples between $low and $high V"
     }
     set slope [expr {($count * $sum_tv - $sum_t * $sum_v) / ($count * $sum_tt - $sum_t * $sum_t)}]
-    set periods [lmap a [lrange $edges 0 end-1] b [lrange $edges 1 end] {expr {$b - $a}}]
-    set period [expr {[tcl::mathop::+ {*}$periods] / [llength $periods]}]
     if {$slope >= 0} {
         error "the ramp does not fall between $low and $high V"
     }
+    return [list [expr {($sum_v - $slope * $sum_t) / $count}] $slope]
+}
+
+# Ramp fall in one clock period, from the fitted line and the mean period
+proc conversion::ramp_step {times ramp edges low high {ahead 0.2e-9}} {
+    set slope [lindex [ramp_line $times $ramp $edges $low $high $ahead] 1]
+    set periods [lmap a [lrange $edges 0 end-1] b [lrange $edges 1 end] {expr {$b - $a}}]
+    set period [expr {[tcl::mathop::+ {*}$periods] / [llength $periods]}]
     return [expr {-$slope * $period}]
 }
 
