@@ -329,6 +329,15 @@ Bench times in the wrong unit
 Benches and measurement code
 ----------------------------
 
+A planted fault that broke its bench was not caught
+   The model's circuit fault was first a bias-bank slip (four units in the
+   reference diode instead of five). It moved the step to 5.35 mV at
+   fast_hot, but at slow_cold it took a cascode under its 30 mV budget, the
+   ramp bench's own check refused the run, and the sign-off counts a row
+   without a value as an error, not as a catch. The fault is now the ramp
+   sink drawn with three units and three cascodes instead of two, which keeps
+   every margin and takes the step to 5.82, 5.30 and 6.45 mV.
+
 A latency shift hidden by the residue
    The first test of the model's two forms compared only residues and flags.
    A cycle form one period late went unnoticed except where a count
