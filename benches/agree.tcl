@@ -60,39 +60,6 @@ proc agree::levels {folder pair} {
     }
 }
 
-# The sa_resolve deck with its driving cell's supply moved by shift volts, and with the
-# measurement swapped for another where one is given
-proc agree::sense_deck {shift {measure ""}} {
-    set supply "vcell vddcell 0 {vdd}"
-    set replacements [list $supply "vcell vddcell 0 {vdd+$shift}"]
-    if {$measure ne ""} {
-        lappend replacements {.include $ROOT/benches/lib/sa_measure.spice} $measure
-    }
-    set body [bench::body sa_resolve.sp $replacements]
-    if {[string first "{vdd+$shift}" $body] < 0} {
-        error "sa_resolve.sp has no line '$supply' to move the cell's level"
-    }
-    if {$measure ne "" && [string first $measure $body] < 0} {
-        error "sa_resolve.sp does not include the sa_resolve measurement"
-    }
-    return $body
-}
-
-# sa_resolve with the driving cell moved to the middle of the pair. An operating point
-# gives the cell's own level first, and the cell's supply then moves it, about one for one.
-# The model takes the level that the full run measured as its reference.
-proc agree::sense {folder includes middle} {
-    file mkdir $folder
-    bench::prepare $folder
-    set probe ".control\nset num_threads=1\nop\nlet cell_level_mv = v(col) * 1000\nprint cell_level_mv\n.endc"
-    set deck [sense_deck 0 $probe]
-    set log [bench::run $folder level "agree, level of the sa_resolve cell" $includes $deck]
-    set level [expr {[conversion::log_value $log cell_level_mv] / 1e3}]
-    set shift [format %.6f [expr {$middle - $level}]]
-    bench::run $folder run "agree, sa_resolve at [format %.1f [expr {$middle * 1e3}]] mV" $includes [sense_deck $shift]
-    return [model_figures::sense $folder]
-}
-
 # The ramp deck, run on until the ramp is below the window's low end
 proc agree::ramp {folder includes window} {
     file mkdir $folder
@@ -181,7 +148,7 @@ proc agree::figures {} {
 
     # block figures at the pair's levels
     set middle [expr {($level_a + $level_b) / 2}]
-    set sense [sense [file join $folder sense] $includes $middle]
+    set sense [model_figures::sense_at [file join $folder sense] $includes $middle "agree, sa_resolve"]
     set trips [lmap level [list $level_a $level_b] {
         expr {$level + [dict get $sense offset_v] + [dict get $sense slope] * ($level - [dict get $sense ref_v])}
     }]

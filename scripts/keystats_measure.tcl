@@ -201,39 +201,6 @@ proc measure::ramp {folder header netlist} {
         latency [dict get $figures latency]
 }
 
-# The sa_resolve deck with its driving cell's supply moved by shift volts, or with
-# the probe given in place of the measurement
-proc measure::sense_deck {shift {probe ""}} {
-    set supply "vcell vddcell 0 {vdd}"
-    set moved "vcell vddcell 0 {vdd+$shift}"
-    set measurement {.include $ROOT/benches/lib/sa_measure.spice}
-    set replacements [list $supply $moved]
-    if {$probe ne ""} {
-        lappend replacements $measurement $probe
-    }
-    set deck [bench::body sa_resolve.sp $replacements]
-    if {[string first $moved $deck] < 0} {
-        error "sa_resolve.sp has no line '$supply'"
-    }
-    if {$probe ne "" && [string first $probe $deck] < 0} {
-        error "sa_resolve.sp has no line '$measurement'"
-    }
-    return $deck
-}
-
-# Sense amplifier offset, reference level and trip-point slope from sa_resolve with
-# its cell moved to the level given. An operating point gives the cell's own level,
-# and the cell's supply then moves it about one for one. The reference is the level
-# that the full run measured.
-proc measure::sense {folder header netlist level_mv} {
-    set run [file join $folder sense]
-    set probe ".control\nset num_threads=1\nop\nlet cell_level_mv = v(col) * 1000\nprint cell_level_mv\n.endc"
-    set log [run_deck $run level "keystats sa_resolve cell level" $header $netlist [sense_deck 0 $probe]]
-    set shift [format %.6f [expr {($level_mv - [conversion::log_value $log cell_level_mv]) / 1e3}]]
-    run_deck $run run "keystats sa_resolve at [format %.1f $level_mv] mV" $header $netlist [sense_deck $shift]
-    model_figures::sense $run
-}
-
 # The three .noise estimates, in uV
 proc measure::noise {folder header netlist} {
     set log [run_deck [file join $folder cell_noise] run "keystats cell noise" $header $netlist [bench::body cell_noise.sp]]
@@ -250,7 +217,8 @@ proc measure::noise {folder header netlist} {
 proc measure::header_figures {folder header netlist} {
     lassign [cells $folder $header $netlist] levels vbn vcn
     set offsets [amplifiers $folder $header $netlist [mean $levels] $vbn $vcn]
-    set sense [sense $folder $header $netlist [mean $levels]]
+    set sense [model_figures::sense_at [file join $folder sense] [list $header $netlist] \
+        [expr {[mean $levels] / 1e3}] "keystats sa_resolve"]
     set ramp [ramp $folder $header $netlist]
     lassign [noise $folder $header $netlist] cell amplifier ramp_noise
     dict create levels $levels offsets $offsets ramp $ramp sense $sense \

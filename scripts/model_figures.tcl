@@ -1,6 +1,7 @@
 # The model's block figures from a ramp run and a sa_resolve run of one corner
 
 source [file join [file dirname [file normalize [info script]]] conversion.tcl]
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 namespace eval model_figures {
     # the ramp has left its held level once it is this far from it
@@ -126,4 +127,38 @@ proc model_figures::sense {folder {with_slope 1} {log_name run.log}} {
         dict set figures slope [expr {[conversion::log_value $log trip_slope_pct] / 100}]
     }
     return $figures
+}
+
+# The sa_resolve deck with its driving cell's supply moved by shift volts, or with
+# the probe given in place of the measurement
+proc model_figures::sense_deck {shift {probe ""}} {
+    set supply "vcell vddcell 0 {vdd}"
+    set moved "vcell vddcell 0 {vdd+$shift}"
+    set measurement {.include $ROOT/benches/lib/sa_measure.spice}
+    set replacements [list $supply $moved]
+    if {$probe ne ""} {
+        lappend replacements $measurement $probe
+    }
+    set deck [bench::body sa_resolve.sp $replacements]
+    if {[string first $moved $deck] < 0} {
+        error "sa_resolve.sp has no line '$supply'"
+    }
+    if {$probe ne "" && [string first $probe $deck] < 0} {
+        error "sa_resolve.sp has no line '$measurement'"
+    }
+    return $deck
+}
+
+# Sense amplifier figures from sa_resolve run in folder with its cell moved to level
+# (V). An operating point gives the cell's own level, and the cell's supply then moves
+# it about one for one. The reference is the level that the full run measured.
+proc model_figures::sense_at {folder includes level {title sa_resolve}} {
+    file mkdir $folder
+    bench::prepare $folder
+    set probe ".control\nset num_threads=1\nop\nlet cell_level_mv = v(col) * 1000\nprint cell_level_mv\n.endc"
+    set log [bench::run $folder level "$title, level of the cell" $includes [sense_deck 0 $probe]]
+    set own [expr {[conversion::log_value $log cell_level_mv] / 1e3}]
+    set shift [format %.6f [expr {$level - $own}]]
+    bench::run $folder run "$title at [format %.1f [expr {$level * 1e3}]] mV" $includes [sense_deck $shift]
+    sense $folder
 }

@@ -137,35 +137,6 @@ test model-arguments-no-sense {block figures without sa_resolve's fail} -body {
     measure::model_arguments $corner $typical
 } -returnCodes error -match glob -result {*sense*}
 
-# The sa_resolve deck, moved and probed
-
-test sense-deck-shift {the driving cell's supply moves by the shift given} -body {
-    set deck [measure::sense_deck -0.012345]
-    list [regexp -line {^vcell vddcell 0 \{vdd\+-0.012345\}$} $deck] \
-        [regexp -line {^vcell vddcell 0 \{vdd\}$} $deck] \
-        [regexp -line {^\.include .*/benches/lib/sa_measure\.spice$} $deck]
-} -result {1 0 1}
-
-test sense-deck-probe {a probe takes the measurement's place} -body {
-    set deck [measure::sense_deck 0 "* probe"]
-    list [regexp -line {^\* probe$} $deck] [regexp {sa_measure} $deck] \
-        [regexp -line {^vcell vddcell 0 \{vdd\+0\}$} $deck]
-} -result {1 0 1}
-
-test sense-deck-missing {a deck without the cell's own supply line fails} -setup {
-    set saved $bench::root
-    set bench::root [file join [temporaryDirectory] sense_deck_root]
-    file mkdir [file join $bench::root benches]
-    set handle [open [file join $bench::root benches sa_resolve.sp] w]
-    puts $handle "sa_resolve\nvcell vddcell 0 1.2\n.include \$ROOT/benches/lib/sa_measure.spice\n.end"
-    close $handle
-} -body {
-    measure::sense_deck 0.01
-} -cleanup {
-    file delete -force $bench::root
-    set bench::root $saved
-} -returnCodes error -result {sa_resolve.sp has no line 'vcell vddcell 0 {vdd}'}
-
 # The bisection of keystats_sa on stand-in comparators with known offsets
 
 proc stand_in_offsets {name offsets {polarity 1} {vcn_mv 400}} {

@@ -71,16 +71,6 @@ test agree-count-error {both orders and both signs} -body {
     list [agree::count_error 3 5] [agree::count_error 5 3] [agree::count_error -3 3] [agree::count_error 7 7]
 } -result {2 2 6 0}
 
-test agree-sense-deck {the cell's supply moves and the measurement stays} -body {
-    set deck [agree::sense_deck 0.0125]
-    list [regexp -line {^vcell vddcell 0 \{vdd\+0\.0125\}$} $deck] [regexp -line {^\.include \S+/benches/lib/sa_measure\.spice$} $deck]
-} -result {1 1}
-
-test agree-sense-probe {the operating-point probe takes the measurement's place} -body {
-    set deck [agree::sense_deck 0 "* probe"]
-    list [regexp -line {^\* probe$} $deck] [regexp {sa_measure} $deck]
-} -result {1 0}
-
 proc values_file {folder lines} {
     file mkdir $folder
     set handle [open [file join $folder column_values.txt] w]

@@ -174,4 +174,89 @@ test sense-no-log {a missing log fails} -body {
     model_figures::sense [file join [temporaryDirectory] sense_nowhere]
 } -returnCodes error -match glob -result {no file at *run.log}
 
+# The sa_resolve deck, moved and probed
+
+test sense-deck-shift {the driving cell's supply moves by the shift given} -body {
+    set deck [model_figures::sense_deck -0.012345]
+    list [regexp -line {^vcell vddcell 0 \{vdd\+-0.012345\}$} $deck] \
+        [regexp -line {^vcell vddcell 0 \{vdd\}$} $deck] \
+        [regexp -line {^\.include .*/benches/lib/sa_measure\.spice$} $deck]
+} -result {1 0 1}
+
+test sense-deck-probe {a probe takes the measurement's place} -body {
+    set deck [model_figures::sense_deck 0 "* probe"]
+    list [regexp -line {^\* probe$} $deck] [regexp {sa_measure} $deck] \
+        [regexp -line {^vcell vddcell 0 \{vdd\+0\}$} $deck]
+} -result {1 0 1}
+
+test sense-deck-missing {a deck without the cell's own supply line fails} -setup {
+    set saved $bench::root
+    set bench::root [file join [temporaryDirectory] sense_deck_root]
+    file mkdir [file join $bench::root benches]
+    set handle [open [file join $bench::root benches sa_resolve.sp] w]
+    puts $handle "sa_resolve\nvcell vddcell 0 1.2\n.include \$ROOT/benches/lib/sa_measure.spice\n.end"
+    close $handle
+} -body {
+    model_figures::sense_deck 0.01
+} -cleanup {
+    file delete -force $bench::root
+    set bench::root $saved
+} -returnCodes error -result {sa_resolve.sp has no line 'vcell vddcell 0 {vdd}'}
+
+test sense-deck-measurement {the cell's supply moves and the measurement stays} -body {
+    set deck [model_figures::sense_deck 0.0125]
+    list [regexp -line {^vcell vddcell 0 \{vdd\+0\.0125\}$} $deck] [regexp -line {^\.include \S+/benches/lib/sa_measure\.spice$} $deck]
+} -result {1 1}
+
+test sense-deck-probe-replaces {the operating-point probe takes the measurement's place} -body {
+    set deck [model_figures::sense_deck 0 "* probe"]
+    list [regexp -line {^\* probe$} $deck] [regexp {sa_measure} $deck]
+} -result {1 0}
+
+
+# sa_resolve at a level, on a stand-in ngspice that reports the cell at 400 mV
+
+proc stand_in_ngspice {folder own} {
+    file mkdir $folder
+    set path [file join $folder ngspice]
+    write_file $path "#!/bin/sh\ncase \"\$2\" in\n  level.sp) echo 'cell_level_mv = $own' ;;\n  run.sp) echo 'level_mv = 412.5'; echo 'offset_mv = -3.25'; echo 'trip_slope_pct = 1.5' ;;\nesac\n"
+    file attributes $path -permissions 0755
+    set ::saved_path $::env(PATH)
+    set ::env(PATH) $folder:$::env(PATH)
+}
+
+test sense-at-shift {the cell moves up by the level asked less its own, and the figures come back} -setup {
+    stand_in_ngspice [file join [temporaryDirectory] stand_in] 400.0
+} -body {
+    set folder [file join [temporaryDirectory] sense_at]
+    set figures [model_figures::sense_at $folder {} 0.4125]
+    set deck [conversion::read_file [file join $folder run.sp]]
+    list [regexp -line {^vcell vddcell 0 \{vdd\+0\.012500\}$} $deck] \
+        [format %.6f [dict get $figures offset_v]] [format %.4f [dict get $figures ref_v]] \
+        [format %.4f [dict get $figures slope]]
+} -cleanup {
+    set ::env(PATH) $::saved_path
+    file delete -force $folder [file join [temporaryDirectory] stand_in]
+} -result {1 -0.003250 0.4125 0.0150}
+
+test sense-at-down {a level below the cell's own moves it down} -setup {
+    stand_in_ngspice [file join [temporaryDirectory] stand_in] 430.0
+} -body {
+    set folder [file join [temporaryDirectory] sense_at_down]
+    model_figures::sense_at $folder {} 0.4125
+    regexp -line {^vcell vddcell 0 \{vdd\+-0\.017500\}$} [conversion::read_file [file join $folder run.sp]]
+} -cleanup {
+    set ::env(PATH) $::saved_path
+    file delete -force $folder [file join [temporaryDirectory] stand_in]
+} -result 1
+
+test sense-at-no-level {a probe run that prints no level fails} -setup {
+    stand_in_ngspice [file join [temporaryDirectory] stand_in] ""
+} -body {
+    model_figures::sense_at [file join [temporaryDirectory] sense_at_none] {} 0.4125
+} -cleanup {
+    set ::env(PATH) $::saved_path
+    file delete -force [file join [temporaryDirectory] sense_at_none] [file join [temporaryDirectory] stand_in]
+} -returnCodes error -result {the log has no cell_level_mv}
+
 cleanupTests
