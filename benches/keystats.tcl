@@ -39,7 +39,7 @@ proc figures {} {
         }
         set typical $corner
     } else {
-        set typical [measure::header_figures [file join $folder typical] $typical_header $netlist]
+        set typical [measure::header_figures [file join $folder typical] $typical_header $netlist [dict get $corner offsets]]
     }
 
     set arguments [measure::model_arguments $corner $typical]

@@ -39,8 +39,10 @@ let steps = @STEPS@
 let bracket = @BRACKET@
 let period = 10n
 let first_edge = 2n
-let lo = vector(count)*0 - bracket
-let hi = vector(count)*0 + bracket
+let centre = vector(count)*0
+@CENTRES@
+let lo = centre - bracket
+let hi = centre + bracket
 let lo_hit = vector(count)*0
 let hi_hit = vector(count)*0
 let difference = vector(count)*0
@@ -52,8 +54,11 @@ let tstop = 0
 
 * Looser tolerances than the project's, as in sa_resolve, since no decision is timed here. The 16
 * latches at rest make the operating point slow to converge, hence the higher iteration limit.
+* The plain Newton start is skipped because at fast_hot it ran out its 1000 iterations (10 s)
+* before gmin stepping found the point in under 100, with the same trip points.
 option trtol=7 reltol=5e-4
 option itl1=1000
+option noopiter
 let tstop = first_edge - 0.1n
 stop when time > $&tstop
 tran 100p 10u 0 250p

@@ -11,11 +11,22 @@ namespace eval measure {
 
     # 128 pairs give the cell sigma to about 4.5 %. 16 sense amplifiers give their
     # offset sigma to about 18 %, which is what two headers of the bisection allow
-    # in the bench's 3 CPU-minutes.
+    # in the bench's CPU time.
     variable cells 256
     variable amplifiers 16
-    variable steps 11
+
+    # Each step costs a clock period of 16 amplifiers (about 5 s at fast_hot). Six steps
+    # from 80 mV would leave 2.5 mV, but the inputs have not quite settled when the
+    # difference is read, so the last brackets come out 1 to 4 mV wide, well under the
+    # 11 mV offset sigma.
+    variable steps 6
     variable bracket_mv 80
+
+    # The second header starts each amplifier at its trip point under the first, and
+    # three steps from 10 mV leave about the same width. An amplifier that moved
+    # further closes no bracket, and the full bisection is run instead.
+    variable seeded_steps 3
+    variable seeded_bracket_mv 10
 
     # 3 counts is 12 mV at a 4 mV step, the difference that sign_kept holds to
     variable threshold 3
@@ -126,12 +137,24 @@ proc measure::cells_body {count} {
     bench::body keystats_cells.sp [list @CELLS@ [join $lines \n] @SAVED@ [join $saved] @COUNT@ $count]
 }
 
-proc measure::amplifiers_body {count steps bracket_mv level_mv vbn_mv vcn_mv} {
+proc measure::amplifiers_body {count steps bracket_mv level_mv vbn_mv vcn_mv {centres_mv {}}} {
+    if {$centres_mv eq ""} {
+        set centres_mv [lrepeat $count 0]
+    }
+    if {[llength $centres_mv] != $count} {
+        error "[llength $centres_mv] bracket centres for $count sense amplifiers"
+    }
     set lines {}
     set saved {}
+    set centres {}
     for {set index 0} {$index < $count} {incr index} {
+        set centre [lindex $centres_mv $index]
+        if {![conversion::finite $centre]} {
+            error "bracket centre '$centre' is not a number"
+        }
+        lappend centres "let centre\[$index\] = [expr {$centre / 1e3}]"
         lappend lines \
-            "vinp$index inp_drive$index 0 [expr {$level_mv / 1e3}]" \
+            "vinp$index inp_drive$index 0 [expr {($level_mv + $centre) / 1e3}]" \
             "rinp$index inp_drive$index inp$index 500" \
             "xcramp$index inp$index 0 cap_cmim w=25.7u l=25.7u m=1" \
             "xwramp$index inp$index 0 cparasitic c=15f" \
@@ -145,7 +168,7 @@ proc measure::amplifiers_body {count steps bracket_mv level_mv vbn_mv vcn_mv} {
     }
     bench::body keystats_sa.sp [list @SENSE_AMPLIFIERS@ [join $lines \n] @SAVED@ [join $saved] \
         @COUNT@ $count @STEPS@ $steps @BRACKET@ [expr {$bracket_mv / 1e3}] \
-        @VBN@ [expr {$vbn_mv / 1e3}] @VCN@ [expr {$vcn_mv / 1e3}] \
+        @VBN@ [expr {$vbn_mv / 1e3}] @VCN@ [expr {$vcn_mv / 1e3}] @CENTRES@ [join $centres \n] \
         "vcolumn column_drive 0 0.4" "vcolumn column_drive 0 [expr {$level_mv / 1e3}]"]
 }
 
@@ -169,12 +192,33 @@ proc measure::cells {folder header netlist} {
     list [read_indexed $log level $cells] [conversion::log_value $log vbn_mv] [conversion::log_value $log vcn_mv]
 }
 
-# Trip points of the sense amplifiers at the column level given, as offsets in mV
-proc measure::amplifiers {folder header netlist level_mv vbn_mv vcn_mv} {
+# Trip points of the sense amplifiers at the column level given, as offsets in mV,
+# started from the trip points given where there are any. The edit, if any, is
+# applied to the deck's body.
+proc measure::amplifiers {folder header netlist level_mv vbn_mv vcn_mv {centres_mv {}} {edit {}}} {
     variable amplifiers
     variable steps
     variable bracket_mv
+    variable seeded_steps
+    variable seeded_bracket_mv
+    if {$centres_mv ne ""} {
+        set body [amplifiers_body $amplifiers $seeded_steps $seeded_bracket_mv $level_mv $vbn_mv $vcn_mv $centres_mv]
+        if {$edit ne ""} {
+            set body [{*}$edit $body]
+        }
+        set log [run_deck [file join $folder amplifiers_seeded] run "keystats sense amplifiers, seeded" $header $netlist $body]
+        if {![catch {trip_offsets $log $amplifiers} offsets]} {
+            return $offsets
+        }
+        if {![string match "the bisection closed no bracket*" $offsets]} {
+            error $offsets
+        }
+    }
+
     set body [amplifiers_body $amplifiers $steps $bracket_mv $level_mv $vbn_mv $vcn_mv]
+    if {$edit ne ""} {
+        set body [{*}$edit $body]
+    }
     set log [run_deck [file join $folder amplifiers] run "keystats sense amplifiers" $header $netlist $body]
     trip_offsets $log $amplifiers
 }
@@ -213,10 +257,11 @@ proc measure::noise {folder header netlist} {
     return [list $cell $amplifier $ramp]
 }
 
-# Every block figure under one header
-proc measure::header_figures {folder header netlist} {
+# Every block figure under one header, with the bisection started from the trip
+# points given where there are any
+proc measure::header_figures {folder header netlist {centres_mv {}}} {
     lassign [cells $folder $header $netlist] levels vbn vcn
-    set offsets [amplifiers $folder $header $netlist [mean $levels] $vbn $vcn]
+    set offsets [amplifiers $folder $header $netlist [mean $levels] $vbn $vcn $centres_mv]
     set sense [model_figures::sense_at [file join $folder sense] [list $header $netlist] \
         [expr {[mean $levels] / 1e3}] "keystats sa_resolve"]
     set ramp [ramp $folder $header $netlist]

@@ -158,10 +158,17 @@ proc stand_in_offsets {name offsets {polarity 1} {vcn_mv 400}} {
     measure::trip_offsets $log [llength $offsets]
 }
 
+# Half the widest last bracket. The inputs have not quite settled when the difference is
+# read, so a bracket closes a little less than halfway a step, and six steps from 80 mV
+# leave up to 3.7 mV here, not 2.5 mV.
+proc resolution_mv {} {
+    return 2.0
+}
+
 test bisection-known {each amplifier's own offset, within the bisection's resolution} -body {
     set found [stand_in_offsets known {12.5 -30 0.3 55}]
     lmap offset $found expected {12.5 -30 0.3 55} {
-        expr {abs($offset - $expected) < 0.1 ? "ok" : $offset}
+        expr {abs($offset - $expected) < [resolution_mv] ? "ok" : $offset}
     }
 } -result {ok ok ok ok}
 
@@ -176,5 +183,59 @@ test bisection-inverted {an inverted decision closes no bracket} -body {
 test bisection-bias {a bias bank away from the cells' deck fails the run} -body {
     stand_in_offsets bias {5 -5} 1 300
 } -returnCodes error -result {bias bank: vcn at 400 mV, not at 0.3 V}
+
+
+# The seeded bisection through measure::amplifiers, with the stand-ins' offsets put in by an edit
+
+proc stand_in_edit {offsets body} {
+    set index 0
+    foreach offset $offsets {
+        regsub -line "^(xsa$index .* sense_amp)\$" $body "\\1 offset=[expr {$offset / 1e3}] polarity=1" body
+        incr index
+    }
+    return $body
+}
+
+proc seeded_offsets {name offsets centres} {
+    set folder [file join [temporaryDirectory] keystats_$name]
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    set handle [open $header w]
+    puts $handle [kit::header tt 1.2 27 "" typ [kit::spice_options [file join $measure::root signoff potresidue.toml]]]
+    close $handle
+    set netlist [file join $measure::root tests cases keystats_sa_stand_in.spice]
+    set saved $measure::amplifiers
+    set measure::amplifiers [llength $offsets]
+    set failed [catch {measure::amplifiers $folder $header $netlist 400 200 400 $centres [list stand_in_edit $offsets]} result]
+    set measure::amplifiers $saved
+    set runs [lsort [lmap path [glob -nocomplain -directory $folder amplifiers*] {file tail $path}]]
+    file delete -force $folder
+    if {$failed} {
+        error $result
+    }
+    list $result $runs
+}
+
+test seeded-known {trip points near their centres come from the seeded run alone} -body {
+    lassign [seeded_offsets seeded {12.5 -30 0.3 55} {10 -27 -5 58}] found runs
+    list [lmap offset $found expected {12.5 -30 0.3 55} {
+        expr {abs($offset - $expected) < [resolution_mv] ? "ok" : $offset}
+    }] $runs
+} -result {{ok ok ok ok} amplifiers_seeded}
+
+test seeded-moved {a trip point beyond its seeded bracket falls back to the full bisection} -body {
+    lassign [seeded_offsets seeded_moved {12.5 -30} {12 -5}] found runs
+    list [lmap offset $found expected {12.5 -30} {
+        expr {abs($offset - $expected) < [resolution_mv] ? "ok" : $offset}
+    }] $runs
+} -result {{ok ok} {amplifiers amplifiers_seeded}}
+
+test seeded-count {a centre list of the wrong length fails} -body {
+    measure::amplifiers_body 2 3 10 400 200 300 {1 2 3}
+} -returnCodes error -result {3 bracket centres for 2 sense amplifiers}
+
+test seeded-garbled {a centre that is not a number fails} -body {
+    measure::amplifiers_body 2 3 10 400 200 300 {1 x}
+} -returnCodes error -result {bracket centre 'x' is not a number}
 
 cleanupTests
