@@ -23,10 +23,11 @@ namespace eval measure {
     variable bracket_mv 80
 
     # The second header starts each amplifier at its trip point under the first, and
-    # three steps from 10 mV leave about the same width. An amplifier that moved
-    # further closes no bracket, and the full bisection is run instead.
-    variable seeded_steps 3
-    variable seeded_bracket_mv 10
+    # four steps from 20 mV leave about the same width. At fast_hot the trip points
+    # moved by up to 8 mV from typical. An amplifier that moved further than 20 mV
+    # closes no bracket, and the full bisection is run instead.
+    variable seeded_steps 4
+    variable seeded_bracket_mv 20
 
     # 3 counts is 12 mV at a 4 mV step, the difference that sign_kept holds to
     variable threshold 3

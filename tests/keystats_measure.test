@@ -224,7 +224,7 @@ test seeded-known {trip points near their centres come from the seeded run alone
 } -result {{ok ok ok ok} amplifiers_seeded}
 
 test seeded-moved {a trip point beyond its seeded bracket falls back to the full bisection} -body {
-    lassign [seeded_offsets seeded_moved {12.5 -30} {12 -5}] found runs
+    lassign [seeded_offsets seeded_moved {12.5 -30} {12 -5.5}] found runs
     list [lmap offset $found expected {12.5 -30} {
         expr {abs($offset - $expected) < [resolution_mv] ? "ok" : $offset}
     }] $runs
