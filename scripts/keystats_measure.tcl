@@ -11,11 +11,23 @@ namespace eval measure {
 
     # 128 pairs give the cell sigma to about 4.5 %. 16 sense amplifiers give their
     # offset sigma to about 18 %, which is what two headers of the bisection allow
-    # in the bench's 3 CPU-minutes.
+    # in the bench's CPU time.
     variable cells 256
     variable amplifiers 16
-    variable steps 11
+
+    # Each step costs a clock period of 16 amplifiers (about 5 s at fast_hot). Six steps
+    # from 80 mV would leave 2.5 mV, but the inputs have not quite settled when the
+    # difference is read, so the last brackets come out 1 to 4 mV wide, well under the
+    # 11 mV offset sigma.
+    variable steps 6
     variable bracket_mv 80
+
+    # The second header starts each amplifier at its trip point under the first, and
+    # four steps from 20 mV leave about the same width. At fast_hot the trip points
+    # moved by up to 8 mV from typical. An amplifier that moved further than 20 mV
+    # closes no bracket, and the full bisection is run instead.
+    variable seeded_steps 4
+    variable seeded_bracket_mv 20
 
     # 3 counts is 12 mV at a 4 mV step, the difference that sign_kept holds to
     variable threshold 3
@@ -126,12 +138,24 @@ proc measure::cells_body {count} {
     bench::body keystats_cells.sp [list @CELLS@ [join $lines \n] @SAVED@ [join $saved] @COUNT@ $count]
 }
 
-proc measure::amplifiers_body {count steps bracket_mv level_mv vbn_mv vcn_mv} {
+proc measure::amplifiers_body {count steps bracket_mv level_mv vbn_mv vcn_mv {centres_mv {}}} {
+    if {$centres_mv eq ""} {
+        set centres_mv [lrepeat $count 0]
+    }
+    if {[llength $centres_mv] != $count} {
+        error "[llength $centres_mv] bracket centres for $count sense amplifiers"
+    }
     set lines {}
     set saved {}
+    set centres {}
     for {set index 0} {$index < $count} {incr index} {
+        set centre [lindex $centres_mv $index]
+        if {![conversion::finite $centre]} {
+            error "bracket centre '$centre' is not a number"
+        }
+        lappend centres "let centre\[$index\] = [expr {$centre / 1e3}]"
         lappend lines \
-            "vinp$index inp_drive$index 0 [expr {$level_mv / 1e3}]" \
+            "vinp$index inp_drive$index 0 [expr {($level_mv + $centre) / 1e3}]" \
             "rinp$index inp_drive$index inp$index 500" \
             "xcramp$index inp$index 0 cap_cmim w=25.7u l=25.7u m=1" \
             "xwramp$index inp$index 0 cparasitic c=15f" \
@@ -145,7 +169,7 @@ proc measure::amplifiers_body {count steps bracket_mv level_mv vbn_mv vcn_mv} {
     }
     bench::body keystats_sa.sp [list @SENSE_AMPLIFIERS@ [join $lines \n] @SAVED@ [join $saved] \
         @COUNT@ $count @STEPS@ $steps @BRACKET@ [expr {$bracket_mv / 1e3}] \
-        @VBN@ [expr {$vbn_mv / 1e3}] @VCN@ [expr {$vcn_mv / 1e3}] \
+        @VBN@ [expr {$vbn_mv / 1e3}] @VCN@ [expr {$vcn_mv / 1e3}] @CENTRES@ [join $centres \n] \
         "vcolumn column_drive 0 0.4" "vcolumn column_drive 0 [expr {$level_mv / 1e3}]"]
 }
 
@@ -169,12 +193,33 @@ proc measure::cells {folder header netlist} {
     list [read_indexed $log level $cells] [conversion::log_value $log vbn_mv] [conversion::log_value $log vcn_mv]
 }
 
-# Trip points of the sense amplifiers at the column level given, as offsets in mV
-proc measure::amplifiers {folder header netlist level_mv vbn_mv vcn_mv} {
+# Trip points of the sense amplifiers at the column level given, as offsets in mV,
+# started from the trip points given where there are any. The edit, if any, is
+# applied to the deck's body.
+proc measure::amplifiers {folder header netlist level_mv vbn_mv vcn_mv {centres_mv {}} {edit {}}} {
     variable amplifiers
     variable steps
     variable bracket_mv
+    variable seeded_steps
+    variable seeded_bracket_mv
+    if {$centres_mv ne ""} {
+        set body [amplifiers_body $amplifiers $seeded_steps $seeded_bracket_mv $level_mv $vbn_mv $vcn_mv $centres_mv]
+        if {$edit ne ""} {
+            set body [{*}$edit $body]
+        }
+        set log [run_deck [file join $folder amplifiers_seeded] run "keystats sense amplifiers, seeded" $header $netlist $body]
+        if {![catch {trip_offsets $log $amplifiers} offsets]} {
+            return $offsets
+        }
+        if {![string match "the bisection closed no bracket*" $offsets]} {
+            error $offsets
+        }
+    }
+
     set body [amplifiers_body $amplifiers $steps $bracket_mv $level_mv $vbn_mv $vcn_mv]
+    if {$edit ne ""} {
+        set body [{*}$edit $body]
+    }
     set log [run_deck [file join $folder amplifiers] run "keystats sense amplifiers" $header $netlist $body]
     trip_offsets $log $amplifiers
 }
@@ -201,39 +246,6 @@ proc measure::ramp {folder header netlist} {
         latency [dict get $figures latency]
 }
 
-# The sa_resolve deck with its driving cell's supply moved by shift volts, or with
-# the probe given in place of the measurement
-proc measure::sense_deck {shift {probe ""}} {
-    set supply "vcell vddcell 0 {vdd}"
-    set moved "vcell vddcell 0 {vdd+$shift}"
-    set measurement {.include $ROOT/benches/lib/sa_measure.spice}
-    set replacements [list $supply $moved]
-    if {$probe ne ""} {
-        lappend replacements $measurement $probe
-    }
-    set deck [bench::body sa_resolve.sp $replacements]
-    if {[string first $moved $deck] < 0} {
-        error "sa_resolve.sp has no line '$supply'"
-    }
-    if {$probe ne "" && [string first $probe $deck] < 0} {
-        error "sa_resolve.sp has no line '$measurement'"
-    }
-    return $deck
-}
-
-# Sense amplifier offset, reference level and trip-point slope from sa_resolve with
-# its cell moved to the level given. An operating point gives the cell's own level,
-# and the cell's supply then moves it about one for one. The reference is the level
-# that the full run measured.
-proc measure::sense {folder header netlist level_mv} {
-    set run [file join $folder sense]
-    set probe ".control\nset num_threads=1\nop\nlet cell_level_mv = v(col) * 1000\nprint cell_level_mv\n.endc"
-    set log [run_deck $run level "keystats sa_resolve cell level" $header $netlist [sense_deck 0 $probe]]
-    set shift [format %.6f [expr {($level_mv - [conversion::log_value $log cell_level_mv]) / 1e3}]]
-    run_deck $run run "keystats sa_resolve at [format %.1f $level_mv] mV" $header $netlist [sense_deck $shift]
-    model_figures::sense $run
-}
-
 # The three .noise estimates, in uV
 proc measure::noise {folder header netlist} {
     set log [run_deck [file join $folder cell_noise] run "keystats cell noise" $header $netlist [bench::body cell_noise.sp]]
@@ -246,11 +258,13 @@ proc measure::noise {folder header netlist} {
     return [list $cell $amplifier $ramp]
 }
 
-# Every block figure under one header
-proc measure::header_figures {folder header netlist} {
+# Every block figure under one header, with the bisection started from the trip
+# points given where there are any
+proc measure::header_figures {folder header netlist {centres_mv {}}} {
     lassign [cells $folder $header $netlist] levels vbn vcn
-    set offsets [amplifiers $folder $header $netlist [mean $levels] $vbn $vcn]
-    set sense [sense $folder $header $netlist [mean $levels]]
+    set offsets [amplifiers $folder $header $netlist [mean $levels] $vbn $vcn $centres_mv]
+    set sense [model_figures::sense_at [file join $folder sense] [list $header $netlist] \
+        [expr {[mean $levels] / 1e3}] "keystats sa_resolve"]
     set ramp [ramp $folder $header $netlist]
     lassign [noise $folder $header $netlist] cell amplifier ramp_noise
     dict create levels $levels offsets $offsets ramp $ramp sense $sense \
