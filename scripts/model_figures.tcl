@@ -8,35 +8,6 @@ namespace eval model_figures {
     variable departure_v 0.5e-3
 }
 
-# Straight line through the ramp sampled just before each rising edge, between low and high,
-# fitted by least squares. Returns the intercept (V) and slope (V/s).
-proc model_figures::ramp_line {times ramp edges low high {ahead 0.2e-9}} {
-    set sum_t 0.0
-    set sum_v 0.0
-    set sum_tt 0.0
-    set sum_tv 0.0
-    set count 0
-    foreach edge $edges {
-        set at [expr {$edge - $ahead}]
-        if {$at < [lindex $times 0] || $at > [lindex $times end]} continue
-        set value [conversion::sample $times $ramp $at]
-        if {$value < $low || $value > $high} continue
-        set sum_t [expr {$sum_t + $at}]
-        set sum_v [expr {$sum_v + $value}]
-        set sum_tt [expr {$sum_tt + $at * $at}]
-        set sum_tv [expr {$sum_tv + $at * $value}]
-        incr count
-    }
-    if {$count < 3} {
-        error "only $count ramp samples between $low and $high V"
-    }
-    set slope [expr {($count * $sum_tv - $sum_t * $sum_v) / ($count * $sum_tt - $sum_t * $sum_t)}]
-    if {$slope >= 0} {
-        error "the ramp does not fall between $low and $high V"
-    }
-    return [list [expr {($sum_v - $slope * $sum_t) / $count}] $slope]
-}
-
 # first time at which the ramp is further than departure_v from its held level
 proc model_figures::departure {times ramp start} {
     variable departure_v
@@ -104,7 +75,7 @@ proc model_figures::ramp {folder {window {}} {log_name run.log}} {
     }
     set release [release_edge $edges $departure $period]
 
-    lassign [ramp_line $times $ramp $edges $low $high] intercept slope
+    lassign [conversion::ramp_line $times $ramp $edges $low $high] intercept slope
     set moves [expr {($start - $intercept) / $slope}]
     dict create \
         start_v $start \
