@@ -15,7 +15,8 @@ sign-off, with the bias bank, ramp and sense amplifier as schematics (xschem
 leaf cells with junction areas and estimated wire loads). The array's own
 configuration (signoff/column_array.toml) extracts it with resistance, the
 column's (signoff/potresidue.toml) with capacitance only. "Schematic" means
-that no drawn block is in the run. "signoff sim BENCH at CORNER" stands for
+that no drawn block is in the run. "Model" means the real-number model of the
+column, fed with block figures from the same run. "signoff sim BENCH at CORNER" stands for
 ``signoff sim signoff/potresidue.toml BENCH --corner CORNER`` on this release.
 Nothing is trimmed.
 
@@ -178,7 +179,7 @@ bcs passives.
    * - reset level, no mismatch (mV)
      - 485.6
      - 342.7
-     - 648.0
+     - 647.3
      - window vdd - 0.88 V to vdd - 0.50 V
      - array_dc, column's configuration, extracted (capacitance)
    * - largest pair offset, no mismatch (mV)
@@ -188,13 +189,13 @@ bcs passives.
      - at most 4
      - ``signoff run signoff/column_array.toml``, extracted (resistance)
    * - largest pair offset, no mismatch (mV)
-     - 4.9e-7
-     - 3.2e-7
-     - 5.1e-7
+     - 3.9e-7
+     - 1.9e-7
+     - 7.2e-7
      - at most 4
      - array_dc, extracted (capacitance only, ideal rails)
    * - pair difference sigma, 200 seeds (mV)
-     - 33.1
+     - 33.0
      -
      -
      - 20 to 60
@@ -248,50 +249,50 @@ bcs passives.
      - at least 3 a seed
      - sign_kept, extracted (capacitance)
    * - count error, 2 seeds (counts)
-     - 0.024, 0.023
-     - 0.093, 0.080
-     - 0.463, 0.155
+     - 0.114, 0.519
+     - 0.202, 0.240
+     - 1.045, 0.088
      - 1 at typ, 2 at every corner
      - column, extracted (capacitance)
    * - analog power (uW)
-     - 42.9
-     - 35.2
-     - 52.7
+     - 43.0
+     - 35.3 to 35.4
+     - 52.7 to 52.9
      - 80 at typ
-     - column without mismatch (``--samples 0`` at slow_cold and fast_hot), extracted (capacitance)
+     - column, extracted (capacitance), without mismatch at typ and with the 2 seeds elsewhere
    * - decision time at 1 mV past the trip point (ns)
      - 2.12
-     - 2.59 to 3.27
+     - 2.46 to 3.01
      - 2.31
      - 4 at slow_cold, 40 seeds
      - sa_resolve, schematic (40 seeds at slow_cold, no mismatch elsewhere)
    * - overdrive of the timed decisions (mV)
      -
-     - 0.999 to 1.017
+     - 1.000 to 1.017
      -
      - 1 mV within 5 %
      - sa_resolve, 40 seeds, schematic
    * - tail margin, vds - vdsat (mV)
      - 19.7
-     - -17.8 to 33.3
-     - 38.3
+     - -35.9 to 31.0
+     - 38.8
      - printed
      - sa_resolve, schematic
    * - trip-point slope (%)
      - -0.10
-     - -2.58 to 2.63, sigma 1.11
+     - -2.38 to 2.27, sigma 1.02
      - -0.10
      - budget 0.3
      - sa_resolve, schematic
    * - kickback at the decision, ramp / column (mV)
      - 0.87 / 1.57
-     - 0.70 to 0.79 / 1.23 to 1.42
+     - 0.71 to 0.87 / 1.27 to 1.55
      - 0.94 / 1.70
      - 1 / 2
      - sa_resolve, schematic
    * - sense amplifier power, clocked (uW)
      - 8.8
-     - 6.4 to 6.8
+     - 6.4 to 6.9
      - 13.9
      -
      - sa_resolve, schematic
@@ -367,10 +368,14 @@ against a budget of 0.7 mV for all three (a step is about 4 mV). The
 comparator and the cell reach that budget alone. The ramp's share fell from
 820 to 358 uV at typical when the bias bank was reworked with larger units,
 close to the 304 uV that the first bank gave with vbn and vcn held by a large
-capacitor in a trial deck. The model will take these estimates and carry their
-cost into the key statistics. The runs are ``signoff sim
+capacitor in a trial deck. The runs are ``signoff sim
 signoff/potresidue.toml sa_noise cell_noise ramp_noise --corner
-typ,slow_cold,fast_hot``, which CI does not make, since no row uses them.
+typ,slow_cold,fast_hot``. The keystats bench runs the same three decks at each
+corner and gives their root sum of squares to the model as its decision noise
+(model_noise_estimate_mv), so the key statistics below carry this noise. A
+wider input pair and a larger column capacitor were tried, and neither closed
+the budget at fast_hot without breaking another (doc/attempts/noise_budget-1
+to -3).
 
 Model
 -----
@@ -416,7 +421,52 @@ the same corner, and each is printed under a name that starts with model_.
    * - decision noise, a .noise estimate
      - root sum of squares of sa_noise, cell_noise and ramp_noise
 
-@AGREE@
+agree checks the model against the transistors. In one run at typical it
+converts the pair with the largest DC difference end to end on the column
+(as the column bench does), runs the ramp deck and sa_resolve at the pair's
+middle level under the same header, and converts the same pair from the same
+run's levels with the model's noise at zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - agree at typ (signoff run, extracted array and model)
+     - seed 1
+     - seed 2
+   * - pair, V_A and V_B (mV)
+     - 3, 574.683 and 516.289
+     - 6, 439.163 and 523.246
+   * - transistor counts and residue
+     - 158, 173, -15
+     - 194, 173, 21
+   * - model counts and residue
+     - 161, 177, -16
+     - 197, 175, 22
+   * - count_error (row: at most 1)
+     - 1
+     - 1
+   * - step of the column's own ramp / model_step_mv (mV)
+     - 3.9228 / 3.8400
+     - 3.9075 / 3.8824
+   * - model_start_mv, model_latency (periods)
+     - 1197.82, -0.077
+     - 1197.83, -0.280
+   * - model_offset_mv at model_ref_mv, model_trip_slope_pct
+     - 4.86 at 542.3, -0.217
+     - -4.46 at 482.6, 1.426
+
+Both seeds sit at the row's limit. The model's step comes from the ramp deck,
+whose sink draws its own mismatch, so it differs from the step of the
+column's own ramp by 2.1 % and 0.6 %, and on pairs of 15 and 21 counts that
+moves the model's residue across one quantization edge. The start level, the
+latency and the offset cancel in the residue and only set where the edges
+fall. Without mismatch (``signoff sim signoff/potresidue.toml agree --corner
+CORNER --samples 0``, at slow_cold and fast_hot before the bank's start-up
+circuit was added) the model counted 183, 207 and 156 at typ, slow_cold and
+fast_hot, exactly as the transistors did. The latency is negative at typ and slow_cold (-0.25 and -0.59 periods
+without mismatch) and +0.12 at fast_hot, which means that the first decision
+of a count already sees the ramp below its held level at the two colder
+corners.
 
 Crossings
 ---------
@@ -534,7 +584,11 @@ Mismatch sweeps
 ---------------
 
 ``make sweeps`` runs the longer mismatch sweeps outside CI and keeps every run
-in sweeps/sweeps_results.txt.
+in sweeps/sweeps_results.txt. They were run before the bias bank gained its
+start-up circuit. Those three devices carry at most 1.6 nA in operation, and
+the steps and levels without mismatch did not move (make crossings, run on
+both banks, gives the same steps to five digits), but the kit draws mismatch
+in netlist order, so a seed now draws other devices than in these sweeps.
 
 .. list-table::
    :header-rows: 1
@@ -637,7 +691,93 @@ sg13g2_stdcell at 100 MHz, repairing at the slow (1.08 V, 125 C) and fast
 and then times the routed block at each corner with that corner's Liberty
 alone.
 
-@LOGIC@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - ctrl_bench failures, unknown outputs
+     - 0, 0 (356 conversions, 478056 checks, 300 random pairs at seed 7)
+     - ctrl_bench (signoff run), Icarus with the model's cycle form
+   * - make test-model
+     - 1000 pairs, 0 differences (73 overflowed, 331 masked)
+     - Icarus, conv_ctrl driven by column_cycle against the closed form
+   * - routing violations after detailed routing
+     - 0
+     - ctrl_flow (signoff run)
+   * - worst setup slack, slow and fast, 5 % derate
+     - 4.960 ns (slow 4.960, fast 4.992)
+     - ctrl_flow, routed block, one corner loaded at a time
+   * - worst hold slack, slow and fast, 5 % derate
+     - 0.141 ns (slow 0.299, fast 0.141)
+     - ctrl_flow
+   * - slew, capacitance and fanout violations
+     - 0
+     - ctrl_flow
+   * - cells, cell area, core area (reported only)
+     - 513, 7218 um2, 14922 um2
+     - ctrl_flow
+   * - flow CPU
+     - 3.4 CPU-minutes
+     - ctrl_flow, GNU time around each step
+
+The block has 513 cells where the architecture estimated about 200. Synthesis
+gives 424 (63 flip-flops), and the flow adds 16 tie cells for rst[15:0], 45
+port buffers, 23 repair buffers, 21 clock buffers and 13 hold buffers. Both
+corners are timed with the flow's single RC rule set, not with separate
+slow and fast RC extremes. The planted logic fault (the overflow tested
+without the guard bit) gives 9 failed checks in ctrl_bench.
+
+Area
+----
+
+Area is reported only, and no row judges it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area
+     - Source
+   * - 16-cell array with its two dummies and end regions
+     - 14.03 x 184.6 um, 2590 um2
+     - make layout (drawn)
+   * - conv_ctrl
+     - 7218 um2 of cells in a 14922 um2 core at 40 % utilization
+     - ctrl_flow (routed)
+   * - bias bank, ramp and sense amplifier
+     - not drawn. Their cap_cmim alone (the ramp's 25.7 um square, the
+       column input's 18.2 um square and the tail reference's 20 um square)
+       take about 1390 um2
+     - schematic sizes
+
+Planted faults
+--------------
+
+Each planted fault is a patch that the sign-off applies to a copy of the
+project, a slip that a designer could make. All four are caught in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ramp_cap_halved
+     - the ramp capacitor entered 12.85 um wide instead of 25.7 um
+     - ramp_step, 6.9 to 8.4 mV
+   * - ramp_sink_units
+     - the ramp sink drawn with three units and three cascodes instead of two,
+       which moves the step that the model takes
+     - ramp_step, 5.82, 5.30 and 6.45 mV at typ, slow_cold and fast_hot
+   * - tie_strip_unstrapped
+     - the vias that strap each cell's substrate tie strip to vss left out of
+       the layout, which DRC and LVS pass
+     - array_offset in the array's configuration, 8.4 to 10.2 mV
+   * - conv_ctrl_overflow_guard
+     - conv_ctrl's overflow tested without the guard bit
+     - ctrl_bench, 9 failed checks
 
 Budgets
 -------
@@ -658,16 +798,16 @@ Besides the specification's rows, the column is designed to these budgets.
      - about 0.71 V against 0.82 V
    * - sense amplifier decision at the highest level (nominal + 2.5 sigma), slow_cold
      - 3.5 ns
-     - 3.27 ns worst of 40 seeds
+     - 3.01 ns worst of 40 seeds
    * - trip-point slope d(trip point)/d(level)
      - at most 0.3 % at every corner
-     - 0.10 to 0.11 % without mismatch, sigma 1.11 % over 40 seeds (open)
+     - 0.10 to 0.11 % without mismatch, sigma 1.02 % over 40 seeds (open)
    * - kickback at the decision instant
      - ramp 1 mV, column 2 mV
-     - ramp 0.70 to 0.94 mV, column 1.23 to 1.70 mV (sa_resolve, every corner and the 40 seeds)
+     - ramp 0.71 to 0.94 mV, column 1.27 to 1.70 mV (sa_resolve, every corner and the 40 seeds)
    * - sense amplifier tail, vds - vdsat
      - closed at the highest cell where possible, printed at every corner
-     - closed at the nominal level at every corner (5.5 mV at slow_cold); -17.8 mV at the highest of 40 seeds at slow_cold (open, see known limits)
+     - closed at the nominal level at every corner (5.5 mV at slow_cold), -35.9 to 31.0 mV over the 40 seeds at slow_cold (open, see known limits)
    * - cascodes and cascoded units, vds - vdsat
      - at least 30 mV at every corner and listed crossing
      - 41.9 mV worst at the three corners, 32.6 mV worst at the listed crossings (fs, 1.08 V, -40 C)
@@ -679,13 +819,19 @@ Besides the specification's rows, the column is designed to these budgets.
      - 0.10 to 0.14 %
    * - decision noise, .noise estimates together
      - below 0.7 mV rms
-     - about 0.79 mV at typ (open)
+     - 0.79, 0.70 and 0.88 mV at typ, slow_cold and fast_hot (out of reach, three attempts)
    * - analog power at 1.2 V, 27 C
      - 45 uW (row: 80 uW)
-     - 42.9 uW
+     - 43.0 uW
+   * - bias bank start-up from rest
+     - shown where a block is self-biased
+     - within 51 us at every corner and crossing (no locked row)
+   * - logic
+     - about 200 sg13g2 cells, no negative slack at slow and fast with a 5 % derate
+     - 513 cells, setup slack 4.96 ns, hold slack 0.14 ns
    * - CPU of a whole sign-off
      - 120 CPU-minutes, no run over 5 minutes
-     - see the README (the column bench is over its line)
+     - 114 CPU-minutes; the column and agree benches are over their line (see the README)
 
 Design choices
 --------------
@@ -719,13 +865,19 @@ A 0.5 pF cap_cmim on the column input holds the kickback down.
 Known limits
 ------------
 
-- With the amplifier's own mismatch the trip-point slope has a sigma of 1.11 %
+- With the amplifier's own mismatch the trip-point slope has a sigma of 1.02 %
   at slow_cold, against its 0.3 % budget. An 80 mV pair then errs by about
   0.2 count beyond quantization at one sigma. Three attempts are recorded in
   doc/attempts.
-- The tail does not stay saturated at the highest cell at slow_cold (-17.8 mV
-  at 0.40 V), because the stack needs about 1.10 V there. The decision time,
-  3.27 ns at that level, is what holds.
+- The tail does not stay saturated at the upper cells at slow_cold (down to
+  -35.9 mV at 391 mV), because the stack needs about 1.10 V there. The
+  decision time, 3.01 ns at most over the 40 seeds, is what holds.
+- model_agreement is met at exactly its limit of 1 count in both seeds,
+  because the model's step comes from the ramp deck's own sink, whose
+  mismatch is not the column's.
+- The bias bank needs up to 51 us after power-up before its sink current is
+  within 2 % (bank_startup, every corner and crossing), so the first
+  conversion must wait that long. No locked row judges the start-up yet.
 - The column settles with a time constant of about 107 ns (amp_loop), so 10
   time constants take about 107 cycles. The ramp reaches the highest cell
   after 150 to 200 cycles.

@@ -41,7 +41,8 @@ part of the project that will bring it.
        sized for a small offset. The model takes the measured slope.
      - sa_resolve prints the trip point at the cell's level minus and plus
        50 mV and the slope, every seed. conversion_typ on its seeds.
-       model_agreement comes with the model.
+       model_agreement (agree) at 1 count in both seeds, with the model
+       taking the slope measured at the pair's level (model_trip_slope_pct).
    * - R3
      - Headroom was budgeted at the nominal reset level. The highest of 40
        seeds sits 55 to 60 mV higher, which leaves the input pair 80 to
@@ -105,7 +106,13 @@ part of the project that will bring it.
      - One deck with many instances for keystats, closed-form residues, a CPU
        line for every bench, faults aimed at short benches, two seeds for the
        conversion rows.
-     - The per-bench CPU of the sign-off, kept in the README.
+     - The per-bench CPU of the sign-off, kept in the README. keystats runs
+       256 cells and 16 sense amplifiers in one deck each at the corner and
+       at typical, and 1000 instances of 256 bits in closed form (3.0 to 3.4
+       CPU-minutes a run). The last CI on a clean clone took 114
+       CPU-minutes and 17.6 minutes on 8 cores, faults included. The column
+       and agree benches stay over their 5-minute line (cpu_column in
+       signoff/pending).
    * - R9
      - The latch moves only when a decision differs from the stored one, so
        a timed 1 mV test on the same side as the last bisection step gives no
@@ -122,8 +129,11 @@ part of the project that will bring it.
      - The model's noise sums .noise estimates of the comparator, the cell
        on the loaded column and the ramp sink, and agree runs the model
        without noise.
-     - The .noise estimates sa_noise, cell_noise and ramp_noise, printed at
-       every corner. The model and its agree bench come next.
+     - The model's decision noise is the root sum of squares of sa_noise,
+       cell_noise and ramp_noise, run inside keystats at each corner and
+       printed as model_noise_estimate_mv. agree runs the model with its noise
+       at zero (tests/model_agree.test), and model_agreement is met at 1
+       count in both seeds.
 
 Second review
 -------------
