@@ -468,6 +468,96 @@ without mismatch) and +0.12 at fast_hot, which means that the first decision
 of a count already sees the ramp below its held level at the two colder
 corners.
 
+Key statistics
+--------------
+
+The key statistics come from the model, with block figures measured at each
+corner and at typical under the same seed. A 256-bit instance is 32 columns
+of 8 pairs, each column with its own sense amplifier. Every instance is
+enrolled once at typical and read once at each corner, each read with fresh
+decision noise, and a bit whose residue at enrolment is zero, overflowed or
+below the threshold is masked. The direct readout compares cell A with cell B
+in its column's sense amplifier, whose offset was measured at the same corner
+(16 amplifiers by a parallel bisection, 0.8 to 3.7 mV resolution against an
+offset sigma of about 10 mV), with the comparator's and both cells' noise.
+The table is ``make keystats INSTANCES=1000 BITS=256`` on a clean clone of
+this release (mismatch seed 1, threshold 3 counts, all figures in %).
+
+.. list-table::
+   :header-rows: 2
+
+   * -
+     - this readout
+     -
+     -
+     -
+     -
+     - direct sense amplifier
+     -
+     -
+   * - corner
+     - uniqueness
+     - worst raw reliability
+     - masked reliability
+     - ones, all bits
+     - ones, unmasked bits
+     - uniqueness
+     - worst raw reliability
+     - ones, all bits
+   * - typ
+     - 49.871
+     - 94.531
+     - 100.000
+     - 47.461
+     - 49.954
+     - 49.935
+     - 96.094
+     - 48.221
+   * - slow_cold
+     - 49.891
+     - 93.750
+     - 100.000
+     - 47.641
+     - 49.954
+     - 49.992
+     - 91.797
+     - 49.377
+   * - fast_hot
+     - 49.837
+     - 93.750
+     - 99.997
+     - 47.122
+     - 49.951
+     - 49.779
+     - 91.016
+     - 46.685
+
+Masking keeps 75.4 % of the bits at a threshold of 3 counts (about 12 mV at
+typical), and those bits read back from the typical enrolment with a mean
+reliability of 99.997 % at fast_hot (the worst instance 99.44 %) and 100 %
+at typ and slow_cold. The raw key, every bit kept, reads back at 97.3 to
+98.0 % on average, against 95.9 to 98.8 % for the direct readout, whose
+worst instance falls to 91.0 % away from typical because its offset moves
+with the corner. The ones fraction of all bits is 47.1 to 47.6 % because a
+zero residue reads as key bit 0. Masking removes those bits and leaves
+49.95 %. The direct readout's ones fraction follows the mean offset of its
+16 measured amplifiers (46.7 to 49.4 %).
+
+The model's block figures at seed 1 were a cell sigma of 21.8 mV at
+typical, a cell slope of 0.980 with a residual of 0.56 and 0.66 mV between
+slow_cold or fast_hot and typical, an offset sigma of 10.4 mV, and a
+decision noise of 0.78, 0.69 and 0.87 mV at typ, slow_cold and fast_hot (the
+.noise estimates). The stretch rows
+in the sign-off, with two seeds, are uniqueness 49.87 and 49.89 % at typ and
+masked reliability 99.998 % or more at every corner.
+
+.. figure:: plots/keystats.png
+
+   Key statistics of the model (make keystats, 1000 instances of 256 bits,
+   seed 1): the inter-instance Hamming distance at typ, the ones fraction,
+   and the reliability against the typical enrolment, for this readout and
+   for a direct sense amplifier.
+
 Crossings
 ---------
 

@@ -57,11 +57,11 @@ make keystats                    # key statistics of the model at the three corn
 make check                       # builds everything from source, runs the tests and the whole sign-off
 ```
 
-`make column CORNER=mos_ss VDD=1.08 TEMP=-40 PAIR=3 SEED=1` converts one pair at transistor level at another corner, with the other 14 cells loading the column. CORNER is one of the kit's sg13_lv corners (mos_tt, mos_ss, mos_ff, mos_sf, mos_fs), and SEED picks the mismatch draw. Every argument is checked before anything is built, and a value outside the column's ranges, a kit other than ihp-sg13g2 or a character that a shell would read stops with a message and a non-zero exit. make column simulates the array as the sign-off extracts it (capacitance only) with the sign-off's own simulator options, so its residue is the signed-off one.
+`make column CORNER=mos_ss VDD=1.08 TEMP=-40 PAIR=3 SEED=1` converts one pair at transistor level at another corner, with the other 14 cells loading the column. CORNER is one of the kit's sg13_lv corners (mos_tt, mos_ss, mos_ff, mos_sf, mos_fs), and SEED picks the mismatch draw. Every argument is checked before anything is built, and a value outside the column's ranges, a kit other than ihp-sg13g2 or a character that a shell would read stops with a message and a non-zero exit. make column simulates the array as the sign-off extracts it (capacitance only) with the sign-off's own simulator options, so its residue is the signed-off one. On a clean clone of this release, `make column CORNER=mos_ss VDD=1.08 TEMP=-40 PAIR=3` printed N_A = 181, N_B = 197, V_B - V_A = -57.924 mV (-16.202 counts at a 3.5752 mV step) and a residue of -16 counts.
 
 A conversion takes 5 to 8 CPU-minutes (5.9 at typical and 7.3 at slow_cold on an idle machine), and make column prints the simulated time every 0.5 us; a pair needs about 4.7 us at typical and 5.3 us at slow_cold. Each run gets a folder of its own, build/column/CORNER_VDDV_TEMPC_pairP_seedS/runN, with the decks, column.log and the waveforms in column_wave.txt (time, clk, ramp, dec, pre_n and column, one row a time point). The sign-off's runs keep the same files under build/signoff/potresidue/spec/column/.
 
-`make keystats INSTANCES=1000 BITS=256` measures the model's block figures at typ, slow_cold and fast_hot (256 pixel cells and 16 sense amplifiers, each its own mismatch draw, at the corner and at typical, the ramp, sa_resolve at the cells' mean level and the three .noise benches), then runs the model in closed form and prints one table: uniqueness, worst raw reliability, masked reliability and the ones fraction of all and of unmasked bits for this readout, beside uniqueness, worst raw reliability and ones fraction of a direct sense amplifier whose offsets were measured at the same corner. Reliability is against an enrolment at typical, and the masking threshold (THRESHOLD, 3 counts by default) is printed with the table. SEED picks the mismatch draw. As a benchmark, not a timed test: on this machine the model part took @KTIME@ for 1000 instances of 256 bits at one corner, and the whole target @KWALL@.
+`make keystats INSTANCES=1000 BITS=256` measures the model's block figures at typ, slow_cold and fast_hot (256 pixel cells and 16 sense amplifiers, each its own mismatch draw, at the corner and at typical, the ramp, sa_resolve at the cells' mean level and the three .noise benches), then runs the model in closed form and prints one table: uniqueness, worst raw reliability, masked reliability and the ones fraction of all and of unmasked bits for this readout, beside uniqueness, worst raw reliability and ones fraction of a direct sense amplifier whose offsets were measured at the same corner. Reliability is against an enrolment at typical, and the masking threshold (THRESHOLD, 3 counts by default) is printed with the table. SEED picks the mismatch draw. As a benchmark, not a timed test: on a clean clone of this release the model part took 28.4, 33.0 and 40.4 s (wall clock of vvp on one core, while a make column ran beside it) for 1000 instances of 256 bits at typ, slow_cold and fast_hot, within the 2 minutes a corner that it is designed to, and the whole target took 5.9 minutes of wall clock and 5.8 CPU-minutes, most of it the block simulations (73 to 94 s a corner).
 
 make column and make keystats each have the array extracted by signoff first, and signoff refuses a second extraction in the same tree while one runs, so run them one after the other in one checkout.
 
