@@ -134,8 +134,8 @@ Trip-point slope with mismatch (open)
    Without mismatch the trip point follows the level within 0.12 %, but with
    the amplifier's own mismatch the slope has a sigma of about 1 % at
    slow_cold (1.1 % over 40 seeds). The latch engages only once dp nears
-   |Vtp| + Vtn, about 0.95 V at
-   slow_cold, and by then the pair has left saturation at a point set by the
+   the sum of the PMOS and NMOS thresholds, about 0.95 V at slow_cold, and
+   by then the pair has left saturation at a point set by the
    level, so the gain that refers the latch offset to the input changes by
    about 25 % per 100 mV. A saturated tail did not change this: 10 mV put on
    the gate of MLP alone moves the slope by 1.5 to 1.9 % whatever the tail
