@@ -10,6 +10,15 @@ namespace eval agree {
 
 # The column bench itself, in a folder of its own. It picks the pair with the largest DC
 # difference and prints its figures, which come back as a dict.
+proc agree::progress {line} {
+    if {![regexp {^column: \d} $line]} {
+        return 0
+    }
+    puts "agree, $line"
+    flush stdout
+    return 1
+}
+
 proc agree::column {folder} {
     variable root
     global env
@@ -17,25 +26,10 @@ proc agree::column {folder} {
     set saved $env(SIGNOFF_DIR)
     set env(SIGNOFF_DIR) $folder
     unset -nocomplain env(COLUMN_PAIR)
-    set failed [catch {open |[list [info nameofexecutable] [file join $root benches column.tcl] 2>@1] r} pipe]
+    set failed [catch {bench::command [file join $root benches column.tcl] agree::progress} figures]
     set env(SIGNOFF_DIR) $saved
     if {$failed} {
-        error "the column bench could not be started: $pipe"
-    }
-    set figures [dict create]
-    set other {}
-    while {[gets $pipe line] >= 0} {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        } elseif {[regexp {^column: \d} $line]} {
-            puts "agree, $line"
-            flush stdout
-        } elseif {[string trim $line] ne ""} {
-            lappend other $line
-        }
-    }
-    if {[catch {close $pipe}]} {
-        error "the column bench failed ([lindex $other end]); its runs are in $folder"
+        error "the column bench failed ($figures); its runs are in $folder"
     }
     foreach name {pair level_a_mv level_b_mv residue count_a count_b step_mv count_error key_bit masked overflow} {
         if {![dict exists $figures $name] || ![conversion::finite [dict get $figures $name]]} {

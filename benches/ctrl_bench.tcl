@@ -21,7 +21,7 @@ proc run_bench {} {
     if {[catch {exec vvp -n $image > $log 2>@1}]} {
         error "the simulation failed, see $log"
     }
-    return [ctrl::bench_figures [ctrl::read_file $log]]
+    return [ctrl::bench_figures [conversion::read_file $log]]
 }
 
 if {[catch run_bench result]} {

@@ -41,10 +41,10 @@ proc run_flow {} {
     set logs [file join $work logs $design]
     set figures [dict create]
     dict set figures route_violations \
-        [ctrl::route_violations [ctrl::read_file [file join $logs 5_2_route.json]]]
+        [ctrl::route_violations [conversion::read_file [file join $logs 5_2_route.json]]]
 
     if {![regexp -line {^set period ([0-9.]+)$} \
-              [ctrl::read_file [file join $root flow conv_ctrl.sdc]] -> period]} {
+              [conversion::read_file [file join $root flow conv_ctrl.sdc]] -> period]} {
         error "the SDC sets no period"
     }
     set corners [dict create]
@@ -60,7 +60,7 @@ proc run_flow {} {
                         [file join $root flow slack.tcl] > $timing_log 2>@1}]} {
             error "timing at the $corner corner failed, see $timing_log"
         }
-        set text [ctrl::read_file $timing_log]
+        set text [conversion::read_file $timing_log]
         dict set corners $corner [ctrl::corner_figures $text $corner $period]
     }
 

@@ -96,3 +96,26 @@ proc bench::run {folder name title includes body {report ""}} {
     }
     return $log
 }
+
+# A command bench script run in a process of its own. Its "name = value" lines come
+# back as a dict. Every other line goes to report, which returns 1 for a line that it
+# has shown (progress) and 0 for one to keep. A failed run leaves with the last
+# non-empty line kept, which is "" when there is none.
+proc bench::command {script report} {
+    if {[catch {open |[list [info nameofexecutable] $script 2>@1] r} pipe]} {
+        error "$script could not be started: $pipe"
+    }
+    set figures [dict create]
+    set kept {}
+    while {[gets $pipe line] >= 0} {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        } elseif {![{*}$report $line] && [string trim $line] ne ""} {
+            lappend kept $line
+        }
+    }
+    if {[catch {close $pipe}]} {
+        error [lindex $kept end]
+    }
+    return $figures
+}

@@ -1,15 +1,8 @@
 # Figures of the conversion control logic: its Icarus bench and its flow
 
-namespace eval ctrl {}
+source [file join [file dirname [file normalize [info script]]] conversion.tcl]
 
-proc ctrl::read_file {path} {
-    if {[catch {open $path} handle]} {
-        error "no file at $path"
-    }
-    set text [read $handle]
-    close $handle
-    return $text
-}
+namespace eval ctrl {}
 
 # The one value printed as "name = value" in text, which must match pattern
 proc ctrl::value_of {text name pattern what} {
@@ -110,7 +103,7 @@ proc ctrl::flow_cpu {logs} {
     }
     set total 0.0
     foreach log $logs {
-        set lines [regexp -all -inline {CPU time: user ([0-9.]+) sys ([0-9.]+)} [read_file $log]]
+        set lines [regexp -all -inline {CPU time: user ([0-9.]+) sys ([0-9.]+)} [conversion::read_file $log]]
         if {[llength $lines] == 0} {
             error "[file tail $log] gives no CPU time"
         }

@@ -45,21 +45,6 @@ proc keystats_run::arguments {} {
     dict create instances $instances bits $bits seed $seed threshold $threshold
 }
 
-proc keystats_run::tools {} {
-    variable root
-    global env
-    if {[info exists env(PDK)] && $env(PDK) ne "ihp-sg13g2"} {
-        error "PDK=$env(PDK): the column is designed on ihp-sg13g2 only"
-    }
-    kit::models
-    foreach tool {ngspice iverilog vvp signoff} {
-        if {[auto_execok $tool] eq ""} {
-            error "$tool is not on the PATH"
-        }
-    }
-    kit::spice_options [file join $root signoff potresidue.toml]
-}
-
 proc keystats_run::refuse {message} {
     puts stderr "make keystats: $message"
     exit 2
@@ -78,7 +63,7 @@ proc keystats_run::main {argv} {
     if {[llength $argv] > 1 || ([llength $argv] == 1 && [lindex $argv 0] ne "--check")} {
         refuse "usage: make keystats INSTANCES=1000 BITS=256 SEED=1 THRESHOLD=3"
     }
-    if {[catch {arguments} arguments] || [catch {tools} options]} {
+    if {[catch {arguments} arguments] || [catch {run_column::tools {iverilog vvp}} options]} {
         refuse [expr {[info exists options] ? $options : $arguments}]
     }
     if {$argv eq "--check"} {

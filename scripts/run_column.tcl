@@ -3,7 +3,7 @@
 # COLUMN_PAIR and COLUMN_SEED, so that no shell ever reads them.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts kit.tcl]
+source [file join $root scripts bench.tcl]
 
 namespace eval run_column {
     variable root $::root
@@ -48,8 +48,8 @@ proc run_column::arguments {} {
     return $arguments
 }
 
-# the kit, ngspice and the sign-off's simulator options
-proc run_column::tools {} {
+# the kit, ngspice, the sign-off, any other tools named, and the sign-off's simulator options
+proc run_column::tools {{others {}}} {
     variable root
     global env
     if {[info exists env(PDK)] && $env(PDK) ne "ihp-sg13g2"} {
@@ -62,7 +62,7 @@ proc run_column::tools {} {
             error "no $model.osdi under $env(PDK_ROOT)/ihp-sg13g2"
         }
     }
-    foreach tool {ngspice signoff} {
+    foreach tool [concat ngspice signoff $others] {
         if {[auto_execok $tool] eq ""} {
             error "$tool is not on the PATH"
         }
@@ -112,24 +112,19 @@ proc run_column::refuse {message} {
 
 # The column bench in its own process, its progress passed on as it comes.
 # Returns its figures; a failure leaves with the bench's one-line message.
+proc run_column::progress {line} {
+    if {![regexp {^column: \d} $line]} {
+        return 0
+    }
+    puts "make $line"
+    flush stdout
+    return 1
+}
+
 proc run_column::convert {folder} {
     variable root
-    set pipe [open |[list [info nameofexecutable] [file join $root benches column.tcl] 2>@1] r]
-    set figures [dict create]
-    set other {}
-    while {[gets $pipe line] >= 0} {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        } elseif {[regexp {^column: \d} $line]} {
-            puts "make $line"
-            flush stdout
-        } else {
-            lappend other $line
-        }
-    }
-    if {[catch {close $pipe}]} {
-        set message [lindex [lmap line $other {expr {[string trim $line] eq "" ? [continue] : $line}}] end]
-        regsub {^column: } $message {} message
+    if {[catch {bench::command [file join $root benches column.tcl] run_column::progress} figures]} {
+        regsub {^column: } $figures {} message
         puts stderr "make column: [expr {$message eq {} ? "the conversion failed; the run is in $folder" : $message}]"
         exit 1
     }
