@@ -5,17 +5,6 @@
 module agree_model;
   import column_model_pkg::*;
 
-  // A plusarg that is missing or not a number ends the run
-  function automatic real required(string name);
-    string text;
-    real   value;
-    if (!$value$plusargs({name, "=%s"}, text))
-      $fatal(1, "no +%s", name);
-    if ($sscanf(text, "%f", value) != 1)
-      $fatal(1, "+%s=%s is not a number", name, text);
-    return value;
-  endfunction
-
   initial begin
     figures_t figures;
     result_t  result;
@@ -23,15 +12,15 @@ module agree_model;
     int       threshold;
 
     figures = new;
-    figures.start_v  = required("start_v");
-    figures.step_v   = required("step_v");
-    figures.latency  = required("latency");
-    figures.offset_v = required("offset_v");
-    figures.slope    = required("slope");
-    figures.ref_v    = required("ref_v");
-    level_a          = required("level_a");
-    level_b          = required("level_b");
-    threshold        = int'(required("threshold"));
+    figures.start_v  = real_plusarg("start_v");
+    figures.step_v   = real_plusarg("step_v");
+    figures.latency  = real_plusarg("latency");
+    figures.offset_v = real_plusarg("offset_v");
+    figures.slope    = real_plusarg("slope");
+    figures.ref_v    = real_plusarg("ref_v");
+    level_a          = real_plusarg("level_a");
+    level_b          = real_plusarg("level_b");
+    threshold        = int'(real_plusarg("threshold"));
     if (!(figures.step_v > 0.0))
       $fatal(1, "step_v %g is not positive", figures.step_v);
 

@@ -68,6 +68,18 @@ package column_model_pkg;
     return r;
   endfunction
 
+  // A real plusarg. One that is missing or not a number ends the run, because %f alone
+  // would read a word as 0 with only a warning.
+  function automatic real real_plusarg(string name);
+    string text;
+    real   value;
+    if (!$value$plusargs({name, "=%s"}, text))
+      $fatal(1, "+%s is not given", name);
+    if ($sscanf(text, "%f", value) != 1)
+      $fatal(1, "+%s=%s is not a number", name, text);
+    return value;
+  endfunction
+
   // Direct readout: cell A on inp against cell B on inm in one sense amplifier
   function automatic bit direct_bit(real level_a, real level_b, real offset_v, real noise);
     return level_a - level_b - offset_v + noise > 0.0;

@@ -54,13 +54,6 @@ module keystats;
   real start, step, latency, noise, direct_noise;
   real sense_offset, sense_ref, trip_slope;
 
-  function automatic real real_argument(string name);
-    real value;
-    if (!$value$plusargs({name, "=%g"}, value))
-      $fatal(1, "keystats: +%s is not given", name);
-    return value;
-  endfunction
-
   function automatic int int_argument(string name);
     int value;
     if (!$value$plusargs({name, "=%d"}, value))
@@ -97,32 +90,32 @@ module keystats;
     if (instances < 2 || bits < PAIRS_PER_COLUMN || bits % PAIRS_PER_COLUMN != 0 || threshold < 0 || threshold > 255)
       $fatal(1, "keystats: %0d instances of %0d bits at threshold %0d cannot be drawn", instances, bits, threshold);
 
-    cell_mean_typ = real_argument("cell_mean_typ");
-    cell_sigma_typ = real_argument("cell_sigma_typ");
-    offset_mean_typ = real_argument("offset_mean_typ");
-    offset_sigma_typ = real_argument("offset_sigma_typ");
-    start_typ = real_argument("start_typ");
-    step_typ = real_argument("step_typ");
-    latency_typ = real_argument("latency_typ");
-    noise_typ = real_argument("noise_typ");
-    direct_noise_typ = real_argument("direct_noise_typ");
-    sense_offset_typ = real_argument("sense_offset_typ");
-    sense_ref_typ = real_argument("sense_ref_typ");
-    trip_slope_typ = real_argument("trip_slope_typ");
-    cell_mean = real_argument("cell_mean");
-    cell_slope = real_argument("cell_slope");
-    cell_residual = real_argument("cell_residual");
-    offset_mean = real_argument("offset_mean");
-    offset_slope = real_argument("offset_slope");
-    offset_residual = real_argument("offset_residual");
-    start = real_argument("start");
-    step = real_argument("step");
-    latency = real_argument("latency");
-    noise = real_argument("noise");
-    direct_noise = real_argument("direct_noise");
-    sense_offset = real_argument("sense_offset");
-    sense_ref = real_argument("sense_ref");
-    trip_slope = real_argument("trip_slope");
+    cell_mean_typ = real_plusarg("cell_mean_typ");
+    cell_sigma_typ = real_plusarg("cell_sigma_typ");
+    offset_mean_typ = real_plusarg("offset_mean_typ");
+    offset_sigma_typ = real_plusarg("offset_sigma_typ");
+    start_typ = real_plusarg("start_typ");
+    step_typ = real_plusarg("step_typ");
+    latency_typ = real_plusarg("latency_typ");
+    noise_typ = real_plusarg("noise_typ");
+    direct_noise_typ = real_plusarg("direct_noise_typ");
+    sense_offset_typ = real_plusarg("sense_offset_typ");
+    sense_ref_typ = real_plusarg("sense_ref_typ");
+    trip_slope_typ = real_plusarg("trip_slope_typ");
+    cell_mean = real_plusarg("cell_mean");
+    cell_slope = real_plusarg("cell_slope");
+    cell_residual = real_plusarg("cell_residual");
+    offset_mean = real_plusarg("offset_mean");
+    offset_slope = real_plusarg("offset_slope");
+    offset_residual = real_plusarg("offset_residual");
+    start = real_plusarg("start");
+    step = real_plusarg("step");
+    latency = real_plusarg("latency");
+    noise = real_plusarg("noise");
+    direct_noise = real_plusarg("direct_noise");
+    sense_offset = real_plusarg("sense_offset");
+    sense_ref = real_plusarg("sense_ref");
+    trip_slope = real_plusarg("trip_slope");
     if (step_typ <= 0.0 || step <= 0.0 || cell_sigma_typ <= 0.0 || offset_sigma_typ < 0.0
         || cell_residual < 0.0 || offset_residual < 0.0 || noise_typ < 0.0 || noise < 0.0
         || direct_noise_typ < 0.0 || direct_noise < 0.0)
