@@ -379,6 +379,38 @@ Bias bank at rest in the many-amplifier deck
    start-up circuit. The deck still starts the bank from the cells' deck
    levels and fails a run whose vcn has moved away.
 
+Key-statistics bisection over its CPU line
+   With eleven bisection steps the keystats bench took 4.8 to 5.2
+   CPU-minutes a run away from typ on a loaded machine. The plain Newton
+   start of the amplifier deck's operating point ran out all of its 1000
+   iterations (about 10 s at fast_hot) before gmin stepping found the point
+   in under 100, so the deck sets noopiter, which left every trip point the
+   same to the printed digit. The bisection now takes six steps, and the
+   typical header starts each amplifier from its trip point at the corner.
+   A seeded bracket of 10 mV failed at fast_hot in both samples, because the
+   trip points moved by up to 8.2 mV between the corners, and the fall-back
+   to the full bisection cost more than the seeding saved, so the seeded
+   bracket is 20 mV in four steps. The inputs are read 0.9 ns after they
+   move, 1.8 time constants of the 500 ohm and 1 pF input, so each step
+   closes a bracket a little less than halfway, and the last brackets are
+   0.8 to 3.7 mV wide instead of 2.5 mV. A 500 ps maximum time step cut the
+   deck from 42 to 33 s but moved trip points by up to 3 mV, and was not
+   taken. The bench now takes 3.2 to 3.4 CPU-minutes a run.
+
+Two extractions in one tree
+   make keystats started while make column was extracting the array in the
+   same checkout, and its own extraction was refused, so it stopped with
+   "the array could not be extracted". Both targets extract through signoff
+   into the same file, so they are run one after the other, as the README
+   says.
+
+A value kept in the operating point's plot
+   The power-up bench first kept the operating point's sink current in a
+   plain let, which lives in the op plot, so the transient's expression
+   could not see it and its measure failed. The value is now kept in the
+   const plot, made there before the first analysis, and read with
+   $&const.
+
 Model draws too slow
    A splitmix64 and Box-Muller generator written in SystemVerilog took 55 to
    72 s for 1000 instances of 256 bits, about 14 us a 64-bit word in
