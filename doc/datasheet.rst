@@ -921,7 +921,7 @@ Besides the specification's rows, the column is designed to these budgets.
      - 513 cells, setup slack 4.96 ns, hold slack 0.14 ns
    * - CPU of a whole sign-off
      - 120 CPU-minutes, no run over 5 minutes
-     - 114 CPU-minutes; the column and agree benches are over their line (see the README)
+     - 97 CPU-minutes in the last CI (114 in the run before), and the column and agree benches are over their line (see the README)
 
 Design choices
 --------------

@@ -109,8 +109,9 @@ part of the project that will bring it.
      - The per-bench CPU of the sign-off, kept in the README. keystats runs
        256 cells and 16 sense amplifiers in one deck each at the corner and
        at typical, and 1000 instances of 256 bits in closed form (3.0 to 3.4
-       CPU-minutes a run). The last CI on a clean clone took 114
-       CPU-minutes and 17.6 minutes on 8 cores, faults included. The column
+       CPU-minutes a run). The last CI on a clean clone took 97
+       CPU-minutes and 14.8 minutes on 8 cores, faults included (114 and
+       17.6 in the run before). The column
        and agree benches stay over their 5-minute line (cpu_column in
        signoff/pending).
    * - R9

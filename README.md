@@ -61,7 +61,7 @@ make check                       # builds everything from source, runs the tests
 
 A conversion takes 5 to 8 CPU-minutes (5.9 at typical and 7.3 at slow_cold on an idle machine), and make column prints the simulated time every 0.5 us; a pair needs about 4.7 us at typical and 5.3 us at slow_cold. Each run gets a folder of its own, build/column/CORNER_VDDV_TEMPC_pairP_seedS/runN, with the decks, column.log and the waveforms in column_wave.txt (time, clk, ramp, dec, pre_n and column, one row a time point). The sign-off's runs keep the same files under build/signoff/potresidue/spec/column/.
 
-`make keystats INSTANCES=1000 BITS=256` measures the model's block figures at typ, slow_cold and fast_hot (256 pixel cells and 16 sense amplifiers, each its own mismatch draw, at the corner and at typical, the ramp, sa_resolve at the cells' mean level and the three .noise benches), then runs the model in closed form and prints one table: uniqueness, worst raw reliability, masked reliability and the ones fraction of all and of unmasked bits for this readout, beside uniqueness, worst raw reliability and ones fraction of a direct sense amplifier whose offsets were measured at the same corner. Reliability is against an enrolment at typical, and the masking threshold (THRESHOLD, 3 counts by default) is printed with the table. SEED picks the mismatch draw. As a benchmark, not a timed test: on a clean clone of this release the model part took 28.4, 33.0 and 40.4 s (wall clock of vvp on one core, while a make column ran beside it) for 1000 instances of 256 bits at typ, slow_cold and fast_hot, within the 2 minutes a corner that it is designed to, and the whole target took 5.9 minutes of wall clock and 5.8 CPU-minutes, most of it the block simulations (73 to 94 s a corner).
+`make keystats INSTANCES=1000 BITS=256` measures the model's block figures at typ, slow_cold and fast_hot (256 pixel cells and 16 sense amplifiers, each its own mismatch draw, at the corner and at typical, the ramp, sa_resolve at the cells' mean level and the three .noise benches), then runs the model in closed form and prints one table: uniqueness, worst raw reliability, masked reliability and the ones fraction of all and of unmasked bits for this readout, beside uniqueness, worst raw reliability and ones fraction of a direct sense amplifier whose offsets were measured at the same corner. Reliability is against an enrolment at typical, and the masking threshold (THRESHOLD, 3 counts by default) is printed with the table. SEED picks the mismatch draw. As a benchmark, not a timed test: on a clean clone of 2bea13e the model part took 28.4, 33.0 and 40.4 s (wall clock of vvp on one core, while a make column ran beside it) for 1000 instances of 256 bits at typ, slow_cold and fast_hot, and 36.0, 29.5 and 35.8 s on a clean clone of e45d69a, which printed the same table, within the 2 minutes a corner that it is designed to, and the whole target took 5.9 minutes of wall clock and 5.8 CPU-minutes, most of it the block simulations (73 to 94 s a corner).
 
 make column and make keystats each have the array extracted by signoff first, and signoff refuses a second extraction in the same tree while one runs, so run them one after the other in one checkout.
 
@@ -92,7 +92,7 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 
 signoff/column_array.toml ends SIGNOFF PASS: zero DRC errors, an LVS match, array_offset met at the three corners on the array extracted with resistance, and its planted fault caught. signoff/potresidue.toml ends SIGNOFF PASS: every row of the specification is met, the stretch rows print their figures at every corner, and its three planted faults are caught. signoff/pending still lists what no locked row judges: three budgets that three recorded attempts each show out of reach (doc/attempts: the decision-noise budget, the trip-point slope's sigma with mismatch, and the CPU of a column conversion), the bias bank's start-up, which is shown outside CI because no start-up row is locked, and two 'tool:' rows that say where signoff cannot carry a check and what stands in.
 
-The CPU budget of a whole sign-off is 120 CPU-minutes with faults, and no single run over 5 minutes. The last `.ci/run` on a clean clone, with an empty HOME, took 17.6 minutes on 8 cores and 114 CPU-minutes (build, tests and both sign-offs, /usr/bin/time). The table gives the CPU of one run of each bench against the estimate it was designed to, and the runs that the rows ask for. The runs were made with `signoff sim` on a machine with little else running (user time, with about 1.5 s of signoff's own work in each); keystats and agree were measured with `/usr/bin/time` around `signoff sim ... -j 1`.
+The CPU budget of a whole sign-off is 120 CPU-minutes with faults, and no single run over 5 minutes. The last `.ci/run` on a clean clone of e45d69a, with an empty HOME, took 14.8 minutes on 8 cores and 97 CPU-minutes (build, tests and both sign-offs, /usr/bin/time). The run before it, on 2bea13e with the same benches, took 17.6 minutes and 114 CPU-minutes, so the machine's other load moves this figure by a sixth. The table gives the CPU of one run of each bench against the estimate it was designed to, and the runs that the rows ask for. The runs were made with `signoff sim` on a machine with little else running (user time, with about 1.5 s of signoff's own work in each); keystats and agree were measured with `/usr/bin/time` around `signoff sim ... -j 1`.
 
 | Bench | Estimate a run | Measured a run | Runs | Total |
 |---|---|---|---|---|
@@ -108,9 +108,9 @@ The CPU budget of a whole sign-off is 120 CPU-minutes with faults, and no single
 | keystats | 3 min | 3.0 min typ (eleven steps), 3.4 min slow_cold, 3.2 min fast_hot | 6 | 19 min |
 | ctrl_bench | 1 min | 0.25 min | 1, and 1 for the logic fault | 0.5 min |
 | ctrl_flow | 5 min | 3.5 min | 1 | 3.5 min |
-| whole CI (build, tests and both sign-offs) | 120 CPU-min | | | 114 CPU-min, 17.6 minutes on 8 cores |
+| whole CI (build, tests and both sign-offs) | 120 CPU-min | | | 97 CPU-min, 14.8 minutes on 8 cores (114 and 17.6 in the run before) |
 
-The column bench is over the 5-minute limit for one run, and agree, which runs the same conversion before its block runs and the model, is too. The column carries about 250 PSP devices, the drawn array's wiring capacitance and the clocked sense amplifier, and every setting that took time points away moved the counts (doc/attempts/cpu_column-1 to -3). Both keep a 20-minute time-out and stay in signoff/pending. On the array extracted with resistance the column bench did not finish within 20 minutes, which is why the column's configuration extracts capacitance only. keystats at slow_cold and fast_hot was measured after its bisection was cut to six steps (3.4 and 3.2 minutes). At typ the 3.0 minutes are those of the eleven-step bisection, which took 4.8 to 5.2 minutes at the other two corners on a loaded machine. The whole CI stays within 120 CPU-minutes with 6 minutes to spare, which is little, so a new bench must come with a cut elsewhere.
+The column bench is over the 5-minute limit for one run, and agree, which runs the same conversion before its block runs and the model, is too. The column carries about 250 PSP devices, the drawn array's wiring capacitance and the clocked sense amplifier, and every setting that took time points away moved the counts (doc/attempts/cpu_column-1 to -3). Both keep a 20-minute time-out and stay in signoff/pending. On the array extracted with resistance the column bench did not finish within 20 minutes, which is why the column's configuration extracts capacitance only. keystats at slow_cold and fast_hot was measured after its bisection was cut to six steps (3.4 and 3.2 minutes). At typ the 3.0 minutes are those of the eleven-step bisection, which took 4.8 to 5.2 minutes at the other two corners on a loaded machine. The whole CI stays within 120 CPU-minutes, with 6 to 23 minutes to spare between the two runs, which is little, so a new bench must come with a cut elsewhere.
 
 ## Layout of the repository
 
